@@ -18,6 +18,14 @@ vbreak_n gn2_gate gn2_booster dc 0 ac 0
 ibreak_n 0 gn2_gate dc 0 ac 0
 vbreak_p gp2_gate gp2_booster dc 0 ac 0
 ibreak_p 0 gp2_gate dc 0 ac 0
+
+* wire loads between the cells, as in the ota wrapper
+xwxn2 xn2 0 cparasitic c=3f
+xwgn2 gn2_gate 0 cparasitic c=3f
+xwxp2 xp2 0 cparasitic c=3f
+xwgp2 gp2_gate 0 cparasitic c=3f
+
+* load as in ota_gain
 xcload out 0 cap_cmim w=29.4u l=29.4u
 
 * servo the output to mid-range at DC only, as in ota_gain

@@ -26,7 +26,7 @@ xdut avdd 0 dvdd col vref vta vtb dvdd dvdd 0 0 vout homogain_channel
 xnext vout 0 next_stage
 
 * help the reference operating point into the healthy state
-.nodeset v(xdut.xcore.xbias.nd)=0.5
+.nodeset v(xdut.xcore.xframe.xbias.nd)=0.5
 
 * ramp length as a node, for the control block
 vramp_length ramp_length 0 dc {tramp}
@@ -40,7 +40,7 @@ set numdgt=12
 
 * healthy reference at the full supply
 op
-let ibias_ref = @n.xdut.xcore.xbias.xnb.nsg13_hv_nmos[ids]
+let ibias_ref = @n.xdut.xcore.xframe.xbias.xnb.nsg13_hv_nmos[ids]
 let vout_ref = v(vout)
 echo "ibias_ref = $&ibias_ref"
 echo "vout_ref = $&vout_ref"
@@ -48,9 +48,9 @@ let t_ramp_end = v(ramp_length)
 echo "t_ramp_end = $&t_ramp_end"
 
 * power-up from zero
-save @n.xdut.xcore.xbias.xnb.nsg13_hv_nmos[ids] v(vout)
+save @n.xdut.xcore.xframe.xbias.xnb.nsg13_hv_nmos[ids] v(vout)
 run
-let ibias = @n.xdut.xcore.xbias.xnb.nsg13_hv_nmos[ids]
+let ibias = @n.xdut.xcore.xframe.xbias.xnb.nsg13_hv_nmos[ids]
 wrdata startup.dat ibias v(vout)
 
 shell python3 $ROOT/homogain/cpu_time.py

@@ -8,34 +8,159 @@ from homogain.table import MeasurementError, read_scalars
 BOLTZMANN = 1.380649e-23
 CHANNEL_GAIN = 4.0
 OPERATING_POINT_WINDOW_V = 0.05
-SCALARS = ["noise_reset_v", "noise_signal_v", "cs_f", "cp_f", "cl_f", "vout_op", "vref_op"]
+SUM_TOLERANCE = 0.02
+SCALARS = ["noise_reset_v", "noise_reset_node_v", "noise_signal_v", "noise_signal_node_v",
+           "cs_f", "cp_f", "cl_f", "vout_op", "vref_op"]
+PARTS_FILES = {"reset": "noise_reset_parts.txt", "signal": "noise_signal_parts.txt"}
+GROUPS = ("ota", "bias", "switches", "drivers", "next_stage", "bench")
 ESTIMATE_NOTE = ("vn_in_uv is an estimate from .noise plus kT/C,"
-                 " not a periodic noise analysis of the clocked channel")
+                 " not a periodic noise analysis of the clocked channel;"
+                 " vn_node_bound_uv is the node-voltage reading, a bound")
+
+# channel blocks by instance path, the rest belongs to the bench
+CHANNEL_GROUPS = {"xchannel.xota.": "ota", "xchannel.xframe.xbias.": "bias",
+                  "xchannel.xframe.xcds.": "switches", "xchannel.xframe.xdrv_": "drivers"}
+NEXT_STAGE_SWITCH = "xnext.xrsw."
 
 
-def noise_estimate(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, vout_op, vref_op, temp_c):
-    """Return the input-referred noise and its three terms, in uV."""
+def read_parts(path):
+    """Return (total, {device path: rms}) from a printed noise2 plot.
+
+    The plot's own device totals are wrong for the kit's MOS, so each device is
+    the sum in power of its sub-components (idid, igig, flicker, body thermal
+    noise, ...), and the sum over devices is checked against onoise_total.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path.name}: cannot read ({error.strerror})") from None
+
+    # collect the output-referred lines
+    total = None
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("onoise_total"):
+            continue
+        name, separator, value = line.rpartition(" = ")
+        try:
+            value = float(value)
+        except ValueError:
+            separator = ""
+        if not separator or not math.isfinite(value):
+            raise MeasurementError(f"{path.name}: line {number} is not 'name = number': {line.strip()}")
+        if name == "onoise_total":
+            total = value
+        elif name.startswith("onoise_total_"):
+            lines.append((name[len("onoise_total_"):], value))
+    if total is None:
+        raise MeasurementError(f"{path.name}: no onoise_total")
+    if not lines:
+        raise MeasurementError(f"{path.name}: no device lines")
+
+    # keep the sub-components, whose names extend a device's name
+    names = {name for name, _ in lines}
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    powers = {}
+    for name, value in lines:
+        if name in devices:
+            continue
+        device = max((candidate for candidate in devices if name.startswith(candidate + "_")),
+                     key=len, default=name)
+        powers[device] = powers.get(device, 0.0) + value ** 2
+
+    # strip the device-type letter
+    parts = {}
+    for device, power in powers.items():
+        letter, dot, instance = device.partition(".")
+        parts[instance if dot else device] = math.sqrt(power)
+    summed = math.sqrt(sum(value ** 2 for value in parts.values()))
+    if total > 0 and abs(summed - total) > SUM_TOLERANCE * total:
+        raise MeasurementError(
+            f"{path.name}: the parts sum to {summed:.4g} V, not onoise_total {total:.4g} V")
+    return total, parts
+
+
+def group_of(instance):
+    """Return the contributor group of a noise source's instance path."""
+    for prefix, group in CHANNEL_GROUPS.items():
+        if instance.startswith(prefix):
+            return group
+    if instance.startswith(NEXT_STAGE_SWITCH):
+        return "next_stage"
+    if instance.startswith("xchannel."):
+        raise MeasurementError(f"noise source {instance} belongs to no channel block")
+    return "bench"
+
+
+def contributors(parts, scale):
+    """Return each group's rms, times scale, in uV."""
+    powers = dict.fromkeys(GROUPS, 0.0)
+    for instance, value in parts.items():
+        powers[group_of(instance)] += value ** 2
+    return {group: 1e6 * scale * math.sqrt(power) for group, power in powers.items()}
+
+
+def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v,
+                   cs_f, cp_f, cl_f, vout_op, vref_op, temp_c, next_stage_v=0.0):
+    """Return the input-referred noise estimate and its terms, in uV.
+
+    noise_reset_v is the noise of the charge that SN keeps, already referred
+    to the input; noise_signal_v is what the next stage's capacitor holds,
+    and next_stage_v the share of it from the next stage's own switch.
+    """
     if abs(vout_op - vref_op) > OPERATING_POINT_WINDOW_V:
         raise MeasurementError(
             f"vout_op {vout_op:.4f} V is {1e3 * abs(vout_op - vref_op):.1f} mV from vref_op,"
             f" more than {1e3 * OPERATING_POINT_WINDOW_V:.0f} mV, so the signal-phase .noise is not valid")
     if min(cs_f, cl_f) <= 0 or cp_f < 0:
         raise MeasurementError("cs_f and cl_f must be positive and cp_f not negative")
+    if min(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v, next_stage_v) < 0:
+        raise MeasurementError("a noise reading is negative")
     kt = BOLTZMANN * (temp_c + 273.15)
+    sense_node = cs_f + cp_f
+    switch_floor = math.sqrt(kt * sense_node) / cs_f
 
     # take the reset sample, not below the switch's kT/C
-    sense_node = cs_f + cp_f
-    reset = max(noise_reset_v, math.sqrt(kt / sense_node)) * sense_node / cs_f
+    reset = max(noise_reset_v, switch_floor)
 
-    # refer the signal phase and the next-stage sample
+    # count the next stage's kT/C once
+    # The .noise at its capacitor holds its switch's thermal noise, which
+    # integrates to about kT/C. Only a shortfall is added.
+    sample_power = max(kt / cl_f - next_stage_v ** 2, 0.0)
     signal = noise_signal_v / CHANNEL_GAIN
-    sample = math.sqrt(kt / cl_f) / CHANNEL_GAIN
-
+    sample = math.sqrt(sample_power) / CHANNEL_GAIN
     total = math.sqrt(reset ** 2 + signal ** 2 + sample ** 2)
-    return {"vn_in_uv": 1e6 * total, "vn_reset_uv": 1e6 * reset,
-            "vn_signal_uv": 1e6 * signal, "vn_sample_uv": 1e6 * sample}
+
+    # read the node voltages as before, as a bound
+    node_reset = max(noise_reset_node_v, math.sqrt(kt / sense_node)) * sense_node / cs_f
+    node_signal = noise_signal_node_v / CHANNEL_GAIN
+    node_sample = math.sqrt(kt / cl_f) / CHANNEL_GAIN
+    bound = math.sqrt(node_reset ** 2 + node_signal ** 2 + node_sample ** 2)
+
+    return {"vn_in_uv": 1e6 * total, "vn_reset_uv": 1e6 * reset, "vn_signal_uv": 1e6 * signal,
+            "vn_sample_uv": 1e6 * sample, "vn_switch_floor_uv": 1e6 * switch_floor,
+            "vn_node_bound_uv": 1e6 * bound}
 
 
 def measure_noise(run_dir, temp_c):
-    values = read_scalars(Path(run_dir) / "run.log", SCALARS)
-    return noise_estimate(temp_c=temp_c, **values)
+    run_dir = Path(run_dir)
+    values = read_scalars(run_dir / "run.log", SCALARS)
+    reset_total, reset_parts = read_parts(run_dir / PARTS_FILES["reset"])
+    signal_total, signal_parts = read_parts(run_dir / PARTS_FILES["signal"])
+
+    # check that the parts belong to the printed totals
+    for phase, printed, total in (("reset", values["noise_reset_v"], reset_total),
+                                  ("signal", values["noise_signal_v"], signal_total)):
+        if not math.isclose(printed, total, rel_tol=1e-4):
+            raise MeasurementError(
+                f"noise_{phase}_v is {printed:.6g} V but its parts file has {total:.6g} V")
+
+    next_stage = math.sqrt(sum(value ** 2 for instance, value in signal_parts.items()
+                               if group_of(instance) == "next_stage"))
+    figures = noise_estimate(temp_c=temp_c, next_stage_v=next_stage, **values)
+    for group, value in contributors(reset_parts, 1.0).items():
+        figures[f"reset_{group}_uv"] = value
+    for group, value in contributors(signal_parts, 1.0 / CHANNEL_GAIN).items():
+        figures[f"signal_{group}_uv"] = value
+    return figures

@@ -7,12 +7,12 @@ from homogain.noise import ESTIMATE_NOTE, measure_noise
 from homogain.offset import measure_offset
 from homogain.ramp import measure_ramp
 from homogain.settling import measure_settle
-from homogain.stability import measure_boost_loops, measure_loop
+from homogain.stability import measure_boost_loops, measure_boost_loops_cds, measure_loop
 from homogain.startup import NoStart, measure_startup
 from homogain.table import MeasurementError
 from homogain.testmode import measure_testmode
 
-BENCHES = ("ramp", "settle", "loop", "boost_loops", "noise", "startup", "testmode", "offset")
+BENCHES = ("ramp", "settle", "loop", "boost_loops", "boost_loops_cds", "noise", "startup", "testmode", "offset")
 USAGE = "usage: python3 -m homogain.post " + "|".join(BENCHES)
 
 
@@ -31,7 +31,8 @@ def run(bench, run_dir):
     if bench == "noise":
         return measure_noise(run_dir, _temperature()), [ESTIMATE_NOTE]
     measures = {"ramp": measure_ramp, "settle": measure_settle, "loop": measure_loop,
-                "boost_loops": measure_boost_loops, "startup": measure_startup,
+                "boost_loops": measure_boost_loops,
+                "boost_loops_cds": measure_boost_loops_cds, "startup": measure_startup,
                 "testmode": measure_testmode, "offset": measure_offset}
     return measures[bench](run_dir), []
 

@@ -124,13 +124,24 @@ def measure_loop(run_dir):
 BOOSTER_PROBES = {"n": ("v(gn2_gate)", "i(vbreak_n)"), "p": ("v(gp2_gate)", "i(vbreak_p)")}
 
 
-def measure_boost_loops(run_dir):
-    """Return the margins of both booster loops from loop_boost_n_* and loop_boost_p_*."""
+def booster_margins(run_dir, phase=""):
+    """Return the margins of both booster loops from loop_boost_n[_phase]_* and loop_boost_p[_phase]_*."""
+    suffix = f"_{phase}" if phase else ""
     figures = {}
     for booster, (voltage, current) in BOOSTER_PROBES.items():
         margin, unity, dc_gain = phase_margin(
-            *phase_loop_gain(run_dir, f"boost_{booster}", voltage, current))
-        figures[f"pm_{booster}_deg"] = margin
-        figures[f"ugf_{booster}_mhz"] = unity / 1e6
-        figures[f"loop_{booster}_db"] = dc_gain
+            *phase_loop_gain(run_dir, f"boost_{booster}{suffix}", voltage, current))
+        figures[f"pm_{booster}{suffix}_deg"] = margin
+        figures[f"ugf_{booster}{suffix}_mhz"] = unity / 1e6
+        figures[f"loop_{booster}{suffix}_db"] = dc_gain
     return figures
+
+
+def measure_boost_loops(run_dir):
+    """Return the margins of both booster loops with the OTA alone."""
+    return booster_margins(run_dir)
+
+
+def measure_boost_loops_cds(run_dir):
+    """Return the margins of both booster loops inside the closed CDS loop, in both phases."""
+    return {**booster_margins(run_dir, "amplify"), **booster_margins(run_dir, "reset")}

@@ -2,28 +2,72 @@
 
 import pytest
 
-from homogain.noise import measure_noise, noise_estimate
+from homogain.noise import contributors, group_of, measure_noise, noise_estimate, read_parts
 from homogain.table import MeasurementError
 
-# at 85 C, kT is 4.9448e-21 J, so kT/C of 1.1 pF is 67.05 uV and kT/C of 1 pF over 4 is 17.58 uV
-BENCH = {"noise_signal_v": 200e-6, "cs_f": 1e-12, "cp_f": 0.1e-12, "cl_f": 1e-12,
-         "vout_op": 1.21, "vref_op": 1.2, "temp_c": 85.0}
+# At 85 C kT is 4.9448e-21 J. The switch floor on Cs + Cp = 1.1 pF, referred by
+# 1.1/1, is 73.7514 uV, and kT/C of the 1 pF next stage over 4 is 17.5798 uV.
+BENCH = {"noise_signal_v": 200e-6, "noise_signal_node_v": 300e-6, "noise_reset_node_v": 150e-6,
+         "cs_f": 1e-12, "cp_f": 0.1e-12, "cl_f": 1e-12, "vout_op": 1.21, "vref_op": 1.2,
+         "temp_c": 85.0}
+
+PARTS = """ inoise_total = 3.0e+01
+onoise_total = 4.7707e-05
+onoise_total_n.xchannel.xota.xbranch.xm1.nsg13_hv_nmos = 2.0e+01
+onoise_total_n.xchannel.xota.xbranch.xm1.nsg13_hv_nmos_idid = 3.0e-05
+onoise_total_n.xchannel.xota.xbranch.xm1.nsg13_hv_nmos_flicker = 0.0e+00
+onoise_total_n.xchannel.xota.xbranch.xm1.nsg13_hv_nmos_flicker = 1.2e-05
+onoise_total_n.xchannel.xframe.xcds.xmrn.nsg13_hv_nmos = 9.0e+00
+onoise_total_n.xchannel.xframe.xcds.xmrn.nsg13_hv_nmos_idid = 1.6e-05
+onoise_total_n.xpix.xrcol.nr1 = 4.0e+00
+onoise_total_n.xpix.xrcol.nr1_body thermal noise = 1.2e-05
+onoise_total_n.xpix.xrcol.nr1_end 1 resistance thermal noise = 1.6e-05
+onoise_total_n.xnext.xrsw.nr1 = 7.0e+00
+onoise_total_n.xnext.xrsw.nr1_body thermal noise = 2.4e-05
+"""
+# parts in uV: ota sqrt(30^2 + 12^2) = 32.311, switches 16, bench sqrt(12^2 + 16^2) = 20,
+# next stage 24; sum sqrt(30^2 + 12^2 + 16^2 + 12^2 + 16^2 + 24^2) = 47.707
+
+
+def write_parts(path, text=PARTS):
+    path.write_text(text)
+    return path
 
 
 def test_reset_noise_above_the_switch_floor():
     figures = noise_estimate(noise_reset_v=100e-6, **BENCH)
-    print(f"reset .noise above kT/C: {figures}")
-    assert figures["vn_reset_uv"] == pytest.approx(110.0, abs=1e-6)
+    print(f"reset charge above kT/C: {figures}")
+    assert figures["vn_reset_uv"] == pytest.approx(100.0, abs=1e-6)
     assert figures["vn_signal_uv"] == pytest.approx(50.0, abs=1e-6)
     assert figures["vn_sample_uv"] == pytest.approx(17.5798, abs=1e-3)
-    assert figures["vn_in_uv"] == pytest.approx(122.1026, abs=1e-3)
+    assert figures["vn_switch_floor_uv"] == pytest.approx(73.7514, abs=1e-3)
+    assert figures["vn_in_uv"] == pytest.approx(113.1771, abs=1e-3)
 
 
 def test_switch_floor_above_reset_noise():
     figures = noise_estimate(noise_reset_v=30e-6, **BENCH)
-    print(f"kT/C above reset .noise: {figures}")
+    print(f"kT/C above the reset charge: {figures}")
     assert figures["vn_reset_uv"] == pytest.approx(73.7514, abs=1e-3)
     assert figures["vn_in_uv"] == pytest.approx(90.8203, abs=1e-3)
+
+
+def test_next_stage_switch_counted_once():
+    short = noise_estimate(noise_reset_v=100e-6, next_stage_v=40e-6, **BENCH)
+    print(f"next stage switch below kT/C: {short['vn_sample_uv']:.4f} uV")
+    assert short["vn_sample_uv"] == pytest.approx(14.4585, abs=1e-3)
+    assert short["vn_in_uv"] == pytest.approx(112.7344, abs=1e-3)
+    full = noise_estimate(noise_reset_v=100e-6, next_stage_v=80e-6, **BENCH)
+    print(f"next stage switch above kT/C: {full['vn_sample_uv']:.4f} uV")
+    assert full["vn_sample_uv"] == 0
+    assert full["vn_in_uv"] == pytest.approx(111.8034, abs=1e-3)
+
+
+@pytest.mark.parametrize("node_reset, bound", [(150e-6, 182.0963), (50e-6, 106.6458)])
+def test_node_reading_bound(node_reset, bound):
+    figures = noise_estimate(noise_reset_v=100e-6, **dict(BENCH, noise_reset_node_v=node_reset))
+    print(f"node reading {1e6 * node_reset:.0f} uV at SN: bound {figures['vn_node_bound_uv']:.4f} uV")
+    assert figures["vn_node_bound_uv"] == pytest.approx(bound, abs=1e-3)
+    assert figures["vn_in_uv"] == pytest.approx(113.1771, abs=1e-3)
 
 
 def test_temperature_counts():
@@ -37,19 +81,95 @@ def test_operating_point_outside_window_fails(vout_op):
         noise_estimate(noise_reset_v=100e-6, **dict(BENCH, vout_op=vout_op))
 
 
-def test_operating_point_inside_window_passes():
-    figures = noise_estimate(noise_reset_v=100e-6, **dict(BENCH, vout_op=1.151))
-    assert figures["vn_in_uv"] == pytest.approx(122.1026, abs=1e-3)
+def test_negative_reading_fails():
+    with pytest.raises(MeasurementError, match="negative"):
+        noise_estimate(noise_reset_v=-1e-6, **BENCH)
 
 
-def test_noise_log(tmp_path):
-    values = dict(BENCH, noise_reset_v=100e-6)
+def test_parts_sum_sub_components(tmp_path):
+    total, parts = read_parts(write_parts(tmp_path / "parts.txt"))
+    print(f"parts: {parts}")
+    assert total == 4.7707e-5
+    assert parts["xchannel.xota.xbranch.xm1.nsg13_hv_nmos"] == pytest.approx(32.3110e-6, rel=1e-5)
+    assert parts["xchannel.xframe.xcds.xmrn.nsg13_hv_nmos"] == pytest.approx(16e-6)
+    assert parts["xpix.xrcol.nr1"] == pytest.approx(20e-6)
+    assert parts["xnext.xrsw.nr1"] == pytest.approx(24e-6)
+
+
+def test_contributor_groups(tmp_path):
+    _, parts = read_parts(write_parts(tmp_path / "parts.txt"))
+    groups = contributors(parts, 0.5)
+    print(f"groups at half scale: {groups}")
+    assert groups["ota"] == pytest.approx(16.1555, abs=1e-3)
+    assert groups["switches"] == pytest.approx(8.0)
+    assert groups["bench"] == pytest.approx(10.0)
+    assert groups["next_stage"] == pytest.approx(12.0)
+    assert groups["bias"] == 0 and groups["drivers"] == 0
+
+
+@pytest.mark.parametrize("instance, group", [
+    ("xchannel.xota.xbn.xma.nsg13_hv_pmos", "ota"), ("xchannel.xframe.xbias.xrb.nr1", "bias"),
+    ("xchannel.xframe.xcds.xmcn.nsg13_hv_nmos", "switches"),
+    ("xchannel.xframe.xdrv_rst.xmn7.nsg13_hv_nmos", "drivers"),
+    ("xnext.xrsw.nr1", "next_stage"), ("xvref.xrsrc.nr1", "bench")])
+def test_group_of(instance, group):
+    assert group_of(instance) == group
+
+
+def test_unknown_channel_source_fails():
+    with pytest.raises(MeasurementError, match="belongs to no channel block"):
+        group_of("xchannel.xextra.xm1.nsg13_hv_nmos")
+
+
+def test_parts_that_miss_the_total_fail(tmp_path):
+    text = PARTS.replace("onoise_total = 4.7707e-05", "onoise_total = 6.0e-05")
+    with pytest.raises(MeasurementError, match="not onoise_total"):
+        read_parts(write_parts(tmp_path / "parts.txt", text))
+
+
+def test_garbled_parts_line_fails(tmp_path):
+    text = PARTS.replace("= 1.6e-05\n", "= 1.6e-0x\n", 1)
+    with pytest.raises(MeasurementError, match="is not 'name = number'"):
+        read_parts(write_parts(tmp_path / "parts.txt", text))
+
+
+def test_parts_without_total_fail(tmp_path):
+    text = PARTS.replace("onoise_total = 4.7707e-05\n", "")
+    with pytest.raises(MeasurementError, match="no onoise_total"):
+        read_parts(write_parts(tmp_path / "parts.txt", text))
+
+
+def test_missing_parts_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_parts(tmp_path / "absent.txt")
+
+
+def write_run(tmp_path, reset_total=4.7707e-5):
+    values = dict(BENCH, noise_reset_v=reset_total, noise_signal_v=4.7707e-5)
     del values["temp_c"]
     (tmp_path / "run.log").write_text("".join(f"{name} = {value:e}\n" for name, value in values.items()))
-    assert measure_noise(tmp_path, 85.0)["vn_in_uv"] == pytest.approx(122.1026, abs=1e-3)
+    write_parts(tmp_path / "noise_reset_parts.txt")
+    write_parts(tmp_path / "noise_signal_parts.txt")
+
+
+def test_noise_run(tmp_path):
+    write_run(tmp_path)
+    figures = measure_noise(tmp_path, 85.0)
+    print(f"noise run: {figures}")
+    # reset 73.7514 (floor), signal 11.9268, sample sqrt(70.3192^2 - 24^2)/4 = 16.5242
+    assert figures["vn_in_uv"] == pytest.approx(76.5152, abs=1e-3)
+    assert figures["reset_ota_uv"] == pytest.approx(32.3110, abs=1e-3)
+    assert figures["signal_ota_uv"] == pytest.approx(8.0778, abs=1e-3)
+    assert figures["signal_next_stage_uv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_parts_of_another_run_fail(tmp_path):
+    write_run(tmp_path, reset_total=6e-5)
+    with pytest.raises(MeasurementError, match="noise_reset_v is 6e-05 V but its parts file has 4.7707e-05 V"):
+        measure_noise(tmp_path, 85.0)
 
 
 def test_missing_scalar_fails(tmp_path):
     (tmp_path / "run.log").write_text("noise_reset_v = 1e-4\nnoise_signal_v = 2e-4\ncs_f = 1e-12\n")
-    with pytest.raises(MeasurementError, match="cp_f is not printed"):
+    with pytest.raises(MeasurementError, match="is not printed"):
         measure_noise(tmp_path, 85.0)

@@ -12,13 +12,27 @@ from homogain import post
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_LOG = """noise_reset_v = 1.0e-04
+noise_reset_node_v = 1.5e-04
 noise_signal_v = 2.0e-04
+noise_signal_node_v = 3.0e-04
 cs_f = 1e-12
 cp_f = 1e-13
 cl_f = 1e-12
 vout_op = 1.21
 vref_op = 1.2
 """
+
+NOISE_PARTS = {
+    "noise_reset_parts.txt": "onoise_total = 1.0e-04\nonoise_total_n.xchannel.xota.xm1.m = 9.0e+00\n"
+                             "onoise_total_n.xchannel.xota.xm1.m_idid = 1.0e-04\n",
+    "noise_signal_parts.txt": "onoise_total = 2.0e-04\nonoise_total_n.xnext.xrsw.nr1 = 9.0e+00\n"
+                              "onoise_total_n.xnext.xrsw.nr1_body thermal noise = 2.0e-04\n"}
+
+
+def write_noise_run(run_dir):
+    (run_dir / "run.log").write_text(NOISE_LOG)
+    for name, text in NOISE_PARTS.items():
+        (run_dir / name).write_text(text)
 
 
 def run_post(monkeypatch, capsys, bench, run_dir, temp="85"):
@@ -33,13 +47,14 @@ def run_post(monkeypatch, capsys, bench, run_dir, temp="85"):
 
 
 def test_noise_prints_figures_and_note(monkeypatch, capsys, tmp_path):
-    (tmp_path / "run.log").write_text(NOISE_LOG)
+    write_noise_run(tmp_path)
     code, out, err = run_post(monkeypatch, capsys, "noise", tmp_path)
     print("\n".join(out))
     assert code == 0 and not err
-    assert out[0] == "vn_in_uv = 122.1026"
+    assert out[0] == "vn_in_uv = 111.8034"
     assert [line.split(" = ")[0] for line in out[1:4]] == ["vn_reset_uv", "vn_signal_uv", "vn_sample_uv"]
-    assert "estimate from .noise plus kT/C" in out[4] and " = " not in out[4]
+    assert "vn_node_bound_uv = 182.0963" in out
+    assert "estimate from .noise plus kT/C" in out[-1] and " = " not in out[-1]
 
 
 def test_noise_without_temperature_fails(monkeypatch, capsys, tmp_path):
@@ -74,10 +89,10 @@ def test_unknown_bench_is_refused(monkeypatch, capsys, tmp_path):
 
 
 def test_module_runs_from_project_root(tmp_path):
-    (tmp_path / "run.log").write_text(NOISE_LOG)
+    write_noise_run(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="85")
     result = subprocess.run([sys.executable, "-m", "homogain.post", "noise"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[0] == "vn_in_uv = 122.1026"
+    assert result.stdout.splitlines()[0] == "vn_in_uv = 111.8034"

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from homogain.stability import measure_boost_loops, measure_loop, phase_margin, tian_loop_gain
+from homogain.stability import (measure_boost_loops, measure_boost_loops_cds, measure_loop, phase_margin,
+                                tian_loop_gain)
 from homogain.table import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -268,3 +269,29 @@ def test_booster_loop_with_the_wrong_probe_names_fails(tmp_path):
                           "v(loop_p)", "i(vloop)")
     with pytest.raises(MeasurementError):
         measure_boost_loops(tmp_path)
+
+
+def test_booster_loops_in_the_cds_loop_read_each_phase(tmp_path):
+    # slow loops in the amplify phase and fast ones in the reset phase, so a swap of phases shows
+    frequency = FREQUENCY[::5]
+    for phase, switch in (("amplify", G_OPEN), ("reset", G_CLOSED)):
+        write_probe_files(tmp_path, f"boost_n_{phase}", frequency,
+                          probe_runs(frequency, switch, "gate", "fb"), "v(gn2_gate)", "i(vbreak_n)")
+        write_probe_files(tmp_path, f"boost_p_{phase}", frequency,
+                          probe_runs(frequency, switch, "fb", "gate"), "v(gp2_gate)", "i(vbreak_p)")
+    figures = measure_boost_loops_cds(tmp_path)
+    print(f"booster loops in the CDS loop: {figures}")
+    for phase, switch in (("amplify", G_OPEN), ("reset", G_CLOSED)):
+        expected_margin, expected_unity = reference_margin(switch)
+        for booster in ("n", "p"):
+            assert figures[f"pm_{booster}_{phase}_deg"] == pytest.approx(expected_margin, abs=0.5)
+            assert figures[f"ugf_{booster}_{phase}_mhz"] == pytest.approx(expected_unity / 1e6, rel=1e-2)
+
+
+def test_booster_loops_in_the_cds_loop_need_both_phases(tmp_path):
+    frequency = FREQUENCY[::5]
+    for booster, voltage, current in (("n", "v(gn2_gate)", "i(vbreak_n)"), ("p", "v(gp2_gate)", "i(vbreak_p)")):
+        write_probe_files(tmp_path, f"boost_{booster}_amplify", frequency,
+                          probe_runs(frequency, G_OPEN, "gate", "fb"), voltage, current)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        measure_boost_loops_cds(tmp_path)

@@ -20,13 +20,6 @@ xlb  ld   ld   avdd avdd sg13_hv_pmos w=4u l=2u ng=1
 
 * compensate below half the OTA's mirror pole
 xcc  out  avss cap_cmim w=8u l=8u                         ; about 100 fF
-
-* add wire loads
-xwt  tail avss cparasitic c=2f                            ; pair source strap, 10 um
-xwa  fa   avss cparasitic c=2f                            ; folding node, 10 um
-xwb  fb   avss cparasitic c=2f                            ; folding node, 10 um
-xwl  ld   avss cparasitic c=2f                            ; mirror gate strap, 10 um
-xwo  out  avss cparasitic c=4f                            ; output to the cascode gate, 30 um
 .ends booster_n
 
 * PMOS-cascode booster, NMOS-input folded cascode
@@ -49,13 +42,6 @@ xlb  ld   ld   avss avss sg13_hv_nmos w=4u l=2u ng=1
 
 * compensate below half the OTA's mirror pole
 xcc  out  avss cap_cmim w=8u l=8u                         ; about 100 fF
-
-* add wire loads
-xwt  tail avss cparasitic c=2f                            ; pair source strap, 10 um
-xwa  fa   avss cparasitic c=3f                            ; folding node along the wide cascode
-xwb  fb   avss cparasitic c=3f                            ; folding node along the wide cascode
-xwl  ld   avss cparasitic c=2f                            ; mirror gate strap, 10 um
-xwo  out  avss cparasitic c=4f                            ; output to the cascode gate, 30 um
 .ends booster_p
 
 * Telescopic main branch
@@ -70,19 +56,21 @@ xm5  mir  vcp  xp1  avdd sg13_hv_pmos w=40u l=0.5u ng=4  ; wide for a low satura
 xm6  out  gp2  xp2  avdd sg13_hv_pmos w=40u l=0.5u ng=4
 xm7  xp1  mir  avdd avdd sg13_hv_pmos w=40u l=1u ng=4    ; Vsg above 0.45 V at fast and hot, Vds only the VRP shift
 xm8  xp2  mir  avdd avdd sg13_hv_pmos w=40u l=1u ng=4
-
-* add wire loads
-xwcs cs   avss cparasitic c=5f                            ; common source between the pair's fingers
-xwx1 xn1  avss cparasitic c=3f                            ; M1 drain to M3 source, 20 um
-xwmi mir  avss cparasitic c=5f                            ; mirror gate line across both halves
-xwp1 xp1  avss cparasitic c=3f                            ; M7 drain to M5 source, 20 um
-xwx2 xn2  avss cparasitic c=3f                            ; includes the run to booster_n's input
-xwp2 xp2  avss cparasitic c=3f                            ; includes the run to booster_p's input
 .ends ota_branch
 
 * OTA with both boosters
+* The three cells are drawn and extracted on their own. This wrapper joins
+* them and keeps the estimated loads of the wires between them.
 .subckt ota inp inn out avdd avss vbn vbp vcn vcp vrn vrp
 xbranch inp inn out avdd avss gn2 xn2 gp2 xp2 vbn vcn vcp ota_branch
 xbn  xn2 vrn gn2 avdd avss vbp vbn vcn booster_n
 xbp  xp2 vrp gp2 avdd avss vbn vbp vcp booster_p
+
+* add the wire loads between the cells
+* Each booster sits beside the main branch's edge, so its sense and drive
+* lines run about 20 um of Metal2, 3 fF each.
+xwxn2 xn2 avss cparasitic c=3f
+xwgn2 gn2 avss cparasitic c=3f
+xwxp2 xp2 avss cparasitic c=3f
+xwgp2 gp2 avss cparasitic c=3f
 .ends ota

@@ -72,3 +72,58 @@ Floating summing node at power-up
   sequencer now closes S_RST while it is in reset, and every transient
   testbench ramps its supplies from zero over 100 ns and releases reset at
   1 us, so the channel settles to its reset level before the first row.
+
+Noise estimate read at the nodes
+  The first estimate integrated the reset-phase .noise of v(sn) and the
+  signal-phase .noise of v(vout) to 10 GHz and added the next stage's kT/C on
+  top. At 85 C it read 210 uV at slow (signoff run signoff/homogain.toml of the
+  previous landing, schematic), because wideband noise common to BP and
+  SN and the next stage's 500 ohm were counted though no sample holds them
+  (design review R10). The estimate now takes the charge that SN keeps and the
+  voltage that the next stage's capacitor holds. It reads 138 uV at fast and
+  85 C, and the old reading, 209 uV there, is printed beside it as a bound
+  (noise in signoff run signoff/homogain.toml, every corner at 85 C, extracted
+  OTA).
+
+Dummy fingers kept by LVS
+  The dummies at the ends of the input pair and of the PMOS mirror first had
+  their gates on the rail and both diffusions on the neighbouring drain. LVS
+  keeps such a finger as a device, because it drops only devices whose gate,
+  source and drain share one net, so ota_branch had one NMOS too many. Each
+  dummy gate is now tied to its own diffusion, which holds it off at zero
+  Vgs, and LVS drops it.
+
+Via pads below the minimum area
+  A via stack drawn on its own left 0.29 um pads on the inner metals
+  (0.084 um2 against 0.144 um2), and a poly contact lifted to Metal2 left
+  0.068 um2 of Metal1 against 0.09 um2. Each cell draws its own landings where
+  a stack stands alone.
+
+Well tie beside a large NWell
+  The kit's deck derives a buried n-layer under every NWell wider than about
+  3 um, and an ntap's own nBuLay closer than 1.5 um to it failed NBL.b in
+  booster_p. The ties were moved 1.36 um clear of the cascode diffusion, and
+  each tie's NWell still overlaps the main well, so both stay one net.
+
+Wire loads of the drawn core
+  The schematic carried 2 to 5 fF on each node of the OTA. The extraction of
+  ota_branch gives 5 to 25 fF (mir 25 fF, xn1 14 fF, xn2 10 fF, out 7 fF,
+  each the sum of the capacitors on the net in the netlist of `signoff extract
+  signoff/ota.toml ota_branch`),
+  mostly coupling between the interleaved source and drain strips. Every
+  transistor row still holds with the three extracted cells in place. The
+  booster loops with the OTA alone gained about 1 degree at fast and -20 C
+  (boost_loops in signoff run signoff/homogain.toml: booster_n 65.7 deg and
+  booster_p 60.9 deg, against 64.5 deg and 59.6 deg in the same run of the
+  previous landing, on the schematic with its estimated loads). The cause of the
+  small gain in margin was not traced.
+
+Kit deck and the project's own rule measurement
+  Reading the kit's KLayout deck for LU.b and the wide-metal spacings, and
+  trying the same KLayout operations on small test layouts (the deck itself was
+  not run on them), showed two places where the deck can pass a layout that the
+  rules refuse. LU.b passes a whole N+ shape once any part of it lies within
+  20 um of a tie, so a far corner is not seen, and the spacing call with its
+  default shielding found no space between two wide lines 0.2 um apart.
+  layout/rule_check.py measures every part of each N+ area by Euclidean
+  distance and turns shielding off, and its tests draw both cases.

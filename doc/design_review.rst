@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan of the channel was read against the specification and its locked
-limits before any circuit was drawn, in two rounds. Each finding below was
-worked through as a concrete case, and each is covered by a testbench or a
-run of the project, or is listed in signoff/pending until the part that it
-needs is built. No limit was eased to close a finding. R1 to R9 come from the
-first round, S1 and S2 from the second.
+limits before any circuit was drawn, and the landed channel and the plan for
+its drawn core were read again. Each finding below was worked through as a
+concrete case, and each is covered by a testbench or a run of the project, or
+is listed in signoff/pending until the part that it needs is built. No limit
+was eased to close a finding. R1 to R9 come from the first round, S1 and S2
+from the second, and R10, R11, T1 and T2 from the reading of the landed
+channel and of the plan for the drawn OTA. The crossing runs
+(doc/crossings.rst) found no further case.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +72,10 @@ first round, S1 and S2 from the second.
      - A drawn OTA judged only in a configuration of kind models gets no
        DRC, LVS or extraction.
      - blocks the drawn block
-     - The OTA gets a layout key in the models configuration and a
-       configuration of kind analog of its own.
-     - not built yet (listed in signoff/pending)
+     - The OTA's three cells get layout keys in the models configuration and
+       a configuration of kind analog of their own.
+     - signoff/ota.toml (DRC, LVS, extraction and ota_gain_mid on the three
+       extracted cells)
    * - R7
      - CI missed its time aim on two cores, because the gain rows multiplied
        runs.
@@ -111,3 +115,46 @@ first round, S1 and S2 from the second.
      - A fixed-seed mismatch testbench of the whole channel runs one row with
        no signal and gives the input-referred offset before and after CDS.
      - offset, 10 samples at tt (rows offset_before_cds and offset_after_cds)
+   * - R10
+     - The noise estimate read node voltages, not what the two samples hold.
+       In the noise testbench of the previous landing at tt and 85 C, read in
+       the review, the reset-phase .noise of v(sn) was 173 uV, 150 uV of it
+       above 100 MHz and common to BP, while v(sn, bp) was 99 uV. The
+       signal-phase reading at VOUT ran past the next stage's 500 ohm and
+       counted that resistor's noise again as the sample's kT/C.
+     - misreads noise
+     - The reset term is the noise of the charge that SN keeps, read through a
+       noiseless probe of (1 + Cp/Cs) v(sn) - v(bp), not below the switch's
+       kT/C. The signal term is the noise on the next stage's capacitor over
+       4, and only the shortfall of that capacitor's kT/C is added. The node
+       reading is printed beside it as a bound, and the contributors (OTA,
+       bias, switches, drivers, next stage, bench) are printed from the sums
+       of each device's noise sub-components.
+     - noise at 85 C at every corner; unit tests of each term, of the parts
+       reader and of the contributor groups
+   * - R11
+     - The booster loops were measured with the OTA's output open, where
+       booster_n's loop gain reads -16 dB at 1 Hz, a state that never occurs
+       in the channel.
+     - risks stability
+     - Both booster loops are also broken inside the closed CDS loop, in the
+       amplify and the reset phase, with the OTA built from its three
+       extracted cells.
+     - boost_loops_cds at every corner and both temperature ends (rows
+       booster_n_stability_amplify, booster_n_stability_reset,
+       booster_p_stability_amplify and booster_p_stability_reset)
+   * - T1
+     - booster_n's pair has its bodies on its tail node and its tail device on
+       AVDD. One NWell is one net, so a shared well fails LVS whichever way it
+       is tied.
+     - blocks LVS
+     - The pair sits in an NWell of its own, tied to the tail node and spaced
+       from the AVDD well.
+     - LVS of booster_n in signoff/ota.toml
+   * - T2
+     - The gain testbench probed devices by name, which extraction renames, so
+       every run on the drawn OTA would be void.
+     - blocks the drawn OTA
+     - The committed gain deck reads nets only. The device saturation margins
+       moved to a schematic-only run.
+     - ota_gain on the extracted cells; `make margins`

@@ -28,44 +28,65 @@ levels onto Cs.
 
 ## Results
 
-All figures below are from `signoff run signoff/homogain.toml`, simulated on
-the schematic with estimated wire loads (the OTA is not drawn yet). Each is the
-worst value over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast
-(ff, 3.6 V, 85 C), at both temperature ends where the row asks for them. The
-locked gain rows at the ends of the range are judged over 10 fixed-seed
-mismatch samples at tt only, so two rows of the project's own hold the same
-limit at every corner. Their figures are given first.
+The OTA is drawn as three cells (ota_branch, booster_n and booster_p), each
+extracted with its wiring capacitance and simulated in place of its schematic.
+The bias, the CDS stage and the phase drivers are simulated from their
+schematics with estimated wire loads. The channel figures below are from
+`signoff run signoff/homogain.toml`, and the drawn OTA's own figures from
+`signoff run signoff/ota.toml`. Each is the worst value over the corners tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C), at both
+temperature ends where the row asks for them. The locked gain rows at the ends
+of the range are judged over 10 fixed-seed mismatch samples at tt only, so two
+rows of the project's own hold the same limit at every corner.
 
-| figure | limit | worst | where |
-|---|---|---|---|
-| channel gain, nine-level ramp, typical | 3.96 to 4.04 | 4.000 | tt |
-| channel gain, every corner | 3.92 to 4.08 | 4.000 | slow |
-| INL of the nine-level ramp | 0.1 % FS at most | 0.0002 % FS | slow |
-| OTA gain at VOUT = 1.8 V | 80 dB at least | 129.4 dB | slow, 85 C |
-| OTA gain at VOUT = 1.2 V | 74 dB at least | 125.0 dB (128.3 dB over the samples) | fast, 85 C (tt, 85 C, sample 4) |
-| OTA gain at VOUT = 2.4 V | 74 dB at least | 103.9 dB (107.6 dB over the samples) | slow, -20 C (tt, -20 C, sample 6) |
-| phase margin, amplify phase | 60 deg at least | 93.0 deg | fast, 85 C |
-| phase margin, reset phase | 60 deg at least | 76.4 deg | fast, -20 C |
-| booster_n local loop | 45 deg at least | 64.5 deg | fast, -20 C |
-| booster_p local loop | 45 deg at least | 59.6 deg | fast, -20 C |
-| bias start-up after the supply ramp | 20 us at most | 0.19 us | slow, 100 ns ramp |
-| 0.1 % settling of a 1 V step | 1000 ns at most (600 ns stretch) | 403 ns | slow, 85 C |
-| input-referred noise, estimate from .noise plus kT/C | 250 uV at most (180 uV stretch) | 210 uV | slow, 85 C |
-| test-mode gain against normal gain | 0.5 % at most | 0.024 % | slow |
-| power, both supplies | 500 uW at most | 315 uW | tt |
-| input-referred offset after CDS, 10 samples | 2.5 mV at most (own row) | 1.73 mV | tt, sample 9 |
-| input-referred OTA offset without CDS, 10 samples | 25 mV at most (own row) | 6.77 mV | tt, sample 9 |
+| figure | limit | worst | where | netlist |
+|---|---|---|---|---|
+| channel gain, nine-level ramp, typical | 3.96 to 4.04 | 4.000 | tt | extracted OTA |
+| channel gain, every corner | 3.92 to 4.08 | 4.000 | slow | extracted OTA |
+| INL of the nine-level ramp | 0.1 % FS at most | 0.0002 % FS | slow | extracted OTA |
+| OTA gain at VOUT = 1.8 V, in the channel's bench | 80 dB at least | 129.4 dB | slow, 85 C | extracted OTA |
+| OTA gain at VOUT = 1.8 V, OTA configuration | 80 dB at least | 129.4 dB | slow, 85 C | extracted OTA |
+| OTA gain at VOUT = 1.2 V | 74 dB at least | 125.2 dB (128.5 dB over the samples) | fast, 85 C (tt, 85 C, sample 5) | extracted OTA |
+| OTA gain at VOUT = 2.4 V | 74 dB at least | 103.9 dB (108.0 dB over the samples) | slow, -20 C (tt, -20 C, sample 7) | extracted OTA |
+| phase margin, amplify phase | 60 deg at least | 94.0 deg | fast, 85 C | extracted OTA |
+| phase margin, reset phase | 60 deg at least | 78.5 deg | fast, 85 C | extracted OTA |
+| booster_n loop, OTA alone | 45 deg at least | 65.7 deg | fast, -20 C | extracted OTA |
+| booster_p loop, OTA alone | 45 deg at least | 60.9 deg | fast, -20 C | extracted OTA |
+| booster_n loop in the CDS loop, amplify and reset | 45 deg at least (own rows) | 65.2 deg | fast, -20 C, reset | extracted OTA |
+| booster_p loop in the CDS loop, amplify and reset | 45 deg at least (own rows) | 60.6 deg | fast, -20 C, amplify | extracted OTA |
+| bias start-up after the supply ramp | 20 us at most | 0.19 us | slow, 100 ns ramp | extracted OTA |
+| 0.1 % settling of a 1 V step | 1000 ns at most (600 ns stretch) | 403 ns | slow, 85 C | extracted OTA |
+| input-referred noise, estimate from .noise plus kT/C | 250 uV at most (180 uV stretch) | 138 uV | fast, 85 C | extracted OTA |
+| test-mode gain against normal gain | 0.5 % at most | 0.023 % | slow | extracted OTA |
+| power, both supplies | 500 uW at most | 315 uW | tt | extracted OTA |
+| input-referred offset after CDS, 10 samples | 2.5 mV at most (own row) | 0.94 mV | tt, sample 8 | extracted OTA |
+| input-referred OTA offset without CDS, 10 samples | 25 mV at most (own row) | 3.46 mV | tt, sample 4 | extracted OTA |
+| DRC, kit deck, three cells | no violation | none | | layout |
+| LVS, three cells | match | 9, 10 and 10 devices match | | layout |
+| wiring capacitance, extracted | | 103, 29 and 38 fF (ota_branch, booster_n, booster_p) | | layout |
+| LU.b and wide-metal spacing, own script | 0 at most | 0 in each cell | | layout |
 
-The kit computes the junction areas from w and ng, and they are not zero: an
-operating point of the ota_gain testbench at tt and -20 C reads a source area
-of 14.4 um2 on M1. The noise stretch row is missed (210 uV against 180 uV). The offset is
-untrimmed. Over the 10 fixed-seed samples at typical, referred to the input,
-its mean is 0.21 mV and its standard deviation 4.1 mV before CDS, and 0.47 mV
-and 0.80 mV after CDS.
+The noise figure is an estimate from .noise plus kT/C, not a periodic noise
+analysis. It is the noise of the charge that the summing node keeps when S_RST
+opens and of the voltage that the next stage's capacitor holds, referred to the
+input. Read at the node voltages as before, the same runs give 209 uV, which the
+noise bench prints as a bound (vn_node_bound_uv). Its contributors at fast and
+85 C are printed by the same bench (reset phase: OTA 63 uV, bench pixel and
+sources 71 uV, switches 34 uV).
 
-The real-number model, the sequencer's testbench around it, its OpenROAD flow and
-the drawn OTA are not built yet. Every open item is listed in `signoff/pending`,
-which CI prints.
+The kit computes the junction areas from w and ng where they are left at 0, and
+the extraction gives them for the drawn cells. The offset is untrimmed. Over the
+10 fixed-seed samples of the offset testbench at typical, referred to the input,
+its mean is 0.82 mV and its standard deviation 2.1 mV before CDS, and 0.60 mV and
+0.37 mV after CDS (the same run). The drawn cells are shown in doc/ota_layout.png, which `make
+layout-png` generates from the GDS with layout/plot_cells.py.
+
+![OTA cells: ota_branch, booster_n and booster_p](doc/ota_layout.png)
+
+The real-number model, the sequencer's testbench around it and its OpenROAD flow
+are not built yet. Every open item is listed in `signoff/pending`, which CI
+prints. Each block's shortest testbench was also run at the crossings of the
+operating ranges, outside CI, and doc/crossings.rst gives what each run gave.
 
 ## Commands
 
@@ -81,15 +102,25 @@ Run the tests (the measurements' unit tests and the sequencer testbench):
 make test
 ```
 
-`make signoff` runs every check of the sign-off configuration, and `.ci/run`
-does what CI does: it installs the packages, builds the sequencer, runs the
-tests and then `signoff run` on each configuration in `signoff/`.
+`make signoff` runs every check of both sign-off configurations, and `.ci/run`
+does what CI does: it installs the packages, builds the sequencer and the OTA's
+layout, runs the tests and then `signoff run` on each configuration in
+`signoff/`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the three OTA cells into build/layout/ (the GDS is never committed) |
+| `make rules` | runs the project's own LU.b and wide-metal spacing measurement on them |
+| `make layout-png` | redraws doc/ota_layout.png from the GDS |
+| `make margins` | prints each OTA device's saturation margin on the schematic at tt, slow and fast |
+| `make crossings` | runs each block's shortest testbench at the crossings of the ranges and rewrites doc/crossings.rst |
 
 ## Tools
 
 The project needs ngspice (45, with XSPICE and its Icarus co-simulation
-library), Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last
+library), Icarus Verilog, KLayout (the program, and the klayout module of
+Python 3), Python 3 with numpy and pytest, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -97,10 +128,11 @@ everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| spice/ | the channel's blocks, one subcircuit a file: ota.sp (with booster_n and booster_p), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp |
-| benches/ | one ngspice testbench a figure, and the bench models (pixel, next stage, reference levels, co-simulated sequencer) in benches/models/ |
+| spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp |
+| benches/ | one ngspice testbench a figure, the bench models (pixel, next stage, reference levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml) |
+| layout/ | the drawing script of the three OTA cells (draw_ota.py, one module a cell, primitives.py), the project's own rule measurement rule_check.py and the picture script plot_cells.py |
 | homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset) and the tester procedure |
 | rtl/, tb/ | the sequencer and its testbench, and the shim that ngspice's d_cosim runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (homogain.toml for the channel, ota.toml for the drawn OTA), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossing table and the picture of the drawn cells |

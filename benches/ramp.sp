@@ -63,9 +63,10 @@ xfixture fd test_en test_step avdd dvdd avdd vout col pix vref vta vtb ph_rst ph
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(vout) v(col) v(ph_rst) v(sample)
+* The model bench replays the pins and levels of this run into the model.
+save v(vout) v(col) v(ph_rst) v(sample) v(ph_col) v(ph_ta) v(ph_tb) v(vref) v(vta) v(vtb)
 run
-wrdata ramp.dat v(vout) v(col) v(ph_rst) v(sample)
+wrdata ramp.dat v(vout) v(col) v(ph_rst) v(sample) v(ph_col) v(ph_ta) v(ph_tb) v(vref) v(vta) v(vtb)
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

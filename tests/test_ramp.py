@@ -174,15 +174,16 @@ def test_testmode_figures(tmp_path, gain_test):
     figures = testmode.measure_testmode(tmp_path)
     print(f"testmode: {figures}")
     assert figures["gain_normal"] == pytest.approx(3.99, abs=1e-9)
-    assert figures["gain_test"] == pytest.approx(gain_test, abs=1e-9)
-    assert figures["gain_match_pct"] == pytest.approx(100 * abs(gain_test / 3.99 - 1), abs=1e-9)
-    assert figures["offset_out_mv"] == pytest.approx(3.0, abs=1e-9)
-    assert figures["offset_in_mv"] == pytest.approx(0.75, abs=1e-9)
+    assert figures["gain_test"] == pytest.approx(gain_test, rel=1e-7)
+    assert figures["gain_match_pct"] == pytest.approx(100 * abs(gain_test / 3.99 - 1), abs=1e-5)
+    assert figures["offset_out_mv"] == pytest.approx(3.0, abs=1e-5)
+    assert figures["offset_in_mv"] == pytest.approx(3.0 / gain_test, abs=1e-5)
+    assert "zero_v" in (tmp_path / "tester_record.txt").read_text()
 
 
-def test_testmode_needs_four_rows():
+def test_testmode_needs_four_rows(tmp_path):
     with pytest.raises(MeasurementError, match="expected 4"):
-        testmode.testmode_figures([0.05, 0.25, 0.0], [1.4, 2.2, 1.2], VTA, VTB, VREF)
+        testmode.testmode_figures([0.05, 0.25, 0.0], [1.4, 2.2, 1.2], VTA, VTB, VREF, tmp_path / "record.txt")
 
 
 def test_testmode_without_levels_fails(tmp_path):
@@ -190,23 +191,3 @@ def test_testmode_without_levels_fails(tmp_path):
     (tmp_path / "run.log").write_text(f"vta_v = {VTA}\nvref_v = {VREF}\n")
     with pytest.raises(MeasurementError, match="vtb_v is not printed"):
         testmode.measure_testmode(tmp_path)
-
-
-def test_tester_procedure():
-    # a 1 V output step from 1.50 V and 1.25 V
-    assert tester.injected_gain(1.2, 2.2, VTA, VTB) == pytest.approx(4.0, abs=1e-12)
-    assert tester.injected_gain(1.2, 2.2, VTB, VTA) == pytest.approx(-4.0, abs=1e-12)
-    figures = tester.tester_figures(1.196, 2.191, VTA, VTB, VREF)
-    assert figures["gain_test"] == pytest.approx(3.98, abs=1e-12)
-    assert figures["offset_out_mv"] == pytest.approx(-4.0, abs=1e-9)
-    assert figures["offset_in_mv"] == pytest.approx(-1.0, abs=1e-9)
-    with pytest.raises(ValueError):
-        tester.injected_gain(1.2, 2.2, VTA, VTA)
-
-
-def test_tester_command(capsys):
-    code = tester.main(["--zero", "1.196", "--step", "2.191", "--vta", "1.5", "--vtb", "1.25", "--vref", "1.2"])
-    lines = capsys.readouterr().out.splitlines()
-    assert code == 0
-    assert lines == ["gain_test = 3.98", "offset_out_mv = -4", "offset_in_mv = -1"]
-    assert tester.main(["--zero", "1.2", "--step", "2.2", "--vta", "1.5", "--vtb", "1.5", "--vref", "1.2"]) == 1

@@ -7,8 +7,9 @@ KLAYOUT ?= klayout
 BUILD := build
 LAYOUT_CELLS := ota_branch booster_n booster_p
 GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/cds_sequencer/base/6_final.gds
 
-.PHONY: all rtl rtl-test layout rules margins crossings layout-png test ramp signoff clean
+.PHONY: all rtl rtl-test logic layout rules margins crossings layout-png flow flow-png test ramp model-records signoff datasheet clean
 
 all: rtl layout
 
@@ -25,6 +26,20 @@ $(BUILD)/rtl/cds_sequencer_tb.vvp: rtl/cds_sequencer.sv tb/cds_sequencer_tb.sv
 rtl-test: $(BUILD)/rtl/cds_sequencer_tb.vvp
 	$(VVP) -n $<
 
+# the sequencer's testbench around the channel model and its reset test
+LOGIC_LOG := $(BUILD)/logic/logic_bench.log
+
+$(BUILD)/logic/logic_bench.vvp: rtl/cds_sequencer.sv model/homogain_channel_model.sv tb/logic_bench.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+logic: SHELL := /bin/bash
+logic: .SHELLFLAGS := -e -o pipefail -c
+logic: $(BUILD)/logic/logic_bench.vvp
+	$(VVP) -n $< | tee $(LOGIC_LOG)
+	@grep -qx 'reset_unknowns = 0' $(LOGIC_LOG)
+	@grep -qx 'bench_failures = 0' $(LOGIC_LOG)
+
 # the drawn OTA cells
 layout: $(GDS)
 
@@ -39,6 +54,15 @@ rules: layout
 # picture of the drawn cells for the documentation
 layout-png: layout
 	$(KLAYOUT) -zz -rd out=doc/ota_layout.png -rd gds="$(GDS)" -r layout/plot_cells.py
+
+# the sequencer through the stock OpenROAD flow, read at the slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# doc/sequencer_layout.png is generated from the routed GDS by flow/plot_layout.py
+flow-png:
+	test -f $(FLOW_GDS) || $(PYTHON) flow/run_flow.py
+	$(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd out=doc/sequencer_layout.png -r flow/plot_layout.py
 
 # saturation margins of the OTA's devices, on the schematic only
 margins:
@@ -59,10 +83,23 @@ test: rtl
 ramp: rtl layout
 	signoff sim signoff/homogain.toml ramp --corner tt
 
+# long records on the model, outside CI; a missed record still writes its report
+MODEL_GAIN_RUN := $(BUILD)/signoff/homogain.sim.model_gain/spec
+NOISE_RUN := $(BUILD)/signoff/homogain.sim.noise/spec
+model-records: rtl layout
+	signoff sim signoff/homogain.toml model_gain --corner tt
+	signoff sim signoff/homogain.toml noise --corner tt
+	$(PYTHON) -m homogain.records $(MODEL_GAIN_RUN)/model_gain/tt/model_parameters.json $(NOISE_RUN)/values.csv
+
 # every check of both sign-off configurations
 signoff: rtl layout
 	signoff run signoff/ota.toml
 	signoff run signoff/homogain.toml
+
+# the datasheet and its plots from the last runs of both configurations, with the OTA gain sweep
+datasheet: layout
+	signoff sim benches/datasheet.toml ota_sweep
+	$(PYTHON) -m homogain.datasheet
 
 clean:
 	rm -rf $(BUILD)

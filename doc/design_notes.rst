@@ -127,3 +127,48 @@ Kit deck and the project's own rule measurement
   default shielding found no space between two wide lines 0.2 um apart.
   layout/rule_check.py measures every part of each N+ area by Euclidean
   distance and turns shielding off, and its tests draw both cases.
+
+Message of the logic bench chosen by a conditional
+  Icarus Verilog 13 refused to elaborate tb/logic_bench.sv where a
+  conditional operator chose between a string variable and the empty literal
+  ("Data types bool and string of ternary do not match"). The bench now passes
+  the string variable alone, which stays empty unless a clock of the row
+  failed.
+
+Power grid of a small sequencer core
+  The platform's grid places its TopMetal1 and TopMetal2 straps at a 75.6 um
+  pitch from a 13.6 um offset. In a trial floorplan of the sequencer on a
+  core of about 50 um, pdngen stopped with PDN-0185 on TopMetal1, and with the
+  TopMetal1 pitch at 22.68 um it stopped in the same way on TopMetal2. With
+  CORE_UTILIZATION at 40 the sequencer's 190 cells get a core of 94.6 by
+  90.7 um, where both layers fit. The flow writes a copy of the platform's
+  grid into build/flow with the TopMetal1 straps at 22.68 um, which gives
+  four strap pairs across the core where the stock pitch gives one (make
+  flow).
+
+Model step driven by the pixel
+  The first short step for the model's time constant came from a pixel
+  transfer. The bench source follower's 8 uA sink slews the 2 pF column at
+  about 4 V/us, so the output followed the pixel and not the loop, and the
+  bench levels rose from 0 V at the start of the transient, so S_RST opened
+  before VREF had settled. The step now starts from a 400 ns reset phase and
+  moves BP from VTA to VTB, whose 10 pF decoupling gives an edge far faster
+  than the loop (model_gain, tt: tau 17.3 ns, slew 31 V/us).
+
+Slew limit read from the switches' kick
+  The largest slope of the step, 244 V/us, came from the first nanosecond,
+  where the switches kick the output by about 28 mV. The slew limit is now
+  the largest 1 ns slope between 10 % and 50 % of the step, counted from the
+  output's last time below 10 % (model_gain, tt).
+
+Model replay out of order
+  Icarus rounds each delay to its 1 ps precision, so an event written at a
+  fraction of a picosecond could land after the next one, and the replay of
+  the ramp stopped. The stimulus is written in whole picoseconds and the
+  replay waits only forward (model, tt).
+
+Model blocks idle at time zero
+  Combinational blocks of the first model did not run at time zero, because
+  values given at declaration raise no event in Icarus, and the output
+  target stayed at 0 V. The model evaluates its bottom plate, its target and
+  its output law in its own time-step loop (tests/test_model.py).

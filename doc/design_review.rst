@@ -7,8 +7,9 @@ its drawn core were read again. Each finding below was worked through as a
 concrete case, and each is covered by a testbench or a run of the project, or
 is listed in signoff/pending until the part that it needs is built. No limit
 was eased to close a finding. R1 to R9 come from the first round, S1 and S2
-from the second, and R10, R11, T1 and T2 from the reading of the landed
-channel and of the plan for the drawn OTA. The crossing runs
+from the second, R10, R11, T1 and T2 from the reading of the landed
+channel and of the plan for the drawn OTA, and T3 to T5 from the reading of
+the plan for the model and its logic bench. The crossing runs
 (doc/crossings.rst) found no further case.
 
 .. list-table::
@@ -158,3 +159,33 @@ channel and of the plan for the drawn OTA. The crossing runs
      - The committed gain deck reads nets only. The device saturation margins
        moved to a schematic-only run.
      - ota_gain on the extracted cells; `make margins`
+   * - T3
+     - The transistors are silent in transient, but a model noise sample of
+       0.6 to 0.8 mV rms at VOUT over 27 draws exceeds 2 mV somewhere with a
+       chance of 36 to 70 %, so the agreement row would be decided by the
+       seed.
+     - makes model_agreement a draw
+     - The model's noise has an amplitude parameter of its own, 0 in the
+       agreement bench and the logic bench, and sized from the noise estimate
+       only in the long record.
+     - model at every corner; the 1,000-row noise record (`make
+       model-records`, doc/model_records.rst)
+   * - T4
+     - The model bench reruns the ramp, about 540 CPU s a corner on the
+       extracted OTA in the sign-off run that README.md reports, and a fault aimed at it would rerun it at every corner.
+     - costs CI time
+     - The model's own gain row and the Cf fault sit on model_gain, which
+       builds the parameters from an AC capacitor run, the OTA gain run and a
+       1.4 us step (about 25 CPU s a corner in the same run). Every bench
+       prints its CPU time.
+     - model_gain at every corner; the Cf fault; the CI log
+   * - T5
+     - At signal lengths of 0 and 1 the sample comes about 100 ns after the
+       pixel step, where the output is still tens of mV short, so a settled
+       check would fail or need a tolerance that means nothing.
+     - risks logic_bench
+     - The logic bench checks settled values only where the signal phase
+       lasts 1 us or more. At every length it checks phase order, strobe
+       timing and break-before-make, and shorter rows are compared with the
+       model's own settling law.
+     - logic (rows at lengths 0, 1, 24 and 255)

@@ -31,15 +31,16 @@ levels onto Cs.
 The OTA is drawn as three cells (ota_branch, booster_n and booster_p), each
 extracted with its wiring capacitance and simulated in place of its schematic.
 The bias, the CDS stage and the phase drivers are simulated from their
-schematics with estimated wire loads. The channel figures below are from
-`signoff run signoff/homogain.toml`, and the drawn OTA's own figures from
-`signoff run signoff/ota.toml`. Each is the worst value over the corners tt
-(3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C), at both
-temperature ends where the row asks for them. The locked gain rows at the ends
-of the range are judged over 10 fixed-seed mismatch samples at tt only, so two
-rows of the project's own hold the same limit at every corner.
+schematics with estimated wire loads. The figures below are from one run of
+`make signoff` (`signoff run signoff/ota.toml`, then `signoff run
+signoff/homogain.toml`), both of which ended in SIGNOFF PASS. Each is the worst
+value over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff,
+3.6 V, 85 C), at both temperature ends where the row asks for them. The locked
+gain rows at the ends of the range are judged over 10 fixed-seed mismatch
+samples at tt only, so two rows of the project's own hold the same limit at
+every corner. doc/datasheet.rst gives every row with its typical value.
 
-| figure | limit | worst | where | netlist |
+| figure | limit | worst | where | from |
 |---|---|---|---|---|
 | channel gain, nine-level ramp, typical | 3.96 to 4.04 | 4.000 | tt | extracted OTA |
 | channel gain, every corner | 3.92 to 4.08 | 4.000 | slow | extracted OTA |
@@ -61,32 +62,53 @@ rows of the project's own hold the same limit at every corner.
 | power, both supplies | 500 uW at most | 315 uW | tt | extracted OTA |
 | input-referred offset after CDS, 10 samples | 2.5 mV at most (own row) | 0.94 mV | tt, sample 8 | extracted OTA |
 | input-referred OTA offset without CDS, 10 samples | 25 mV at most (own row) | 3.46 mV | tt, sample 4 | extracted OTA |
+| model against transistors, nine settled outputs | 2 mV at most | 0.35 mV | fast | model and extracted OTA |
+| gain of the model from its block runs | 3.92 to 4.08 (own row) | 4.000 | fast | model |
+| logic bench failures, sequencer around the model | 0 | 0 of 1084 checks | | model and RTL |
+| unknown sequencer outputs after reset, Icarus | 0 | 0 | | RTL |
+| routing violations of the sequencer | 0 | 0 | | routed sequencer |
+| worst setup or hold slack, slow corner, 5 % derate | 0 ns at least | 0.271 ns (hold) | ss, 1.08 V, 125 C Liberty | routed sequencer |
+| worst setup or hold slack, fast corner, 5 % derate | 0 ns at least | 0.114 ns (hold) | ff, 1.32 V, -40 C Liberty | routed sequencer |
 | DRC, kit deck, three cells | no violation | none | | layout |
 | LVS, three cells | match | 9, 10 and 10 devices match | | layout |
 | wiring capacitance, extracted | | 103, 29 and 38 fF (ota_branch, booster_n, booster_p) | | layout |
 | LU.b and wide-metal spacing, own script | 0 at most | 0 in each cell | | layout |
 
+The four planted faults are caught in the same runs. booster_p with its inputs
+swapped fails ota_gain_mid, Cf built of three units fails the model's gain
+(2.667), one finger of the input pair joined to the wrong drain fails LVS of
+ota_branch, and S_TB closing one clock before S_TA opens fails the logic bench
+(128 failures).
+
 The noise figure is an estimate from .noise plus kT/C, not a periodic noise
 analysis. It is the noise of the charge that the summing node keeps when S_RST
 opens and of the voltage that the next stage's capacitor holds, referred to the
-input. Read at the node voltages as before, the same runs give 209 uV, which the
-noise bench prints as a bound (vn_node_bound_uv). Its contributors at fast and
-85 C are printed by the same bench (reset phase: OTA 63 uV, bench pixel and
-sources 71 uV, switches 34 uV).
-
-The kit computes the junction areas from w and ng where they are left at 0, and
-the extraction gives them for the drawn cells. The offset is untrimmed. Over the
+input. Read at the node voltages, the same runs give 209 uV, which the noise
+bench prints as a bound (vn_node_bound_uv). The offset is untrimmed. Over the
 10 fixed-seed samples of the offset testbench at typical, referred to the input,
 its mean is 0.82 mV and its standard deviation 2.1 mV before CDS, and 0.60 mV and
-0.37 mV after CDS (the same run). The drawn cells are shown in doc/ota_layout.png, which `make
-layout-png` generates from the GDS with layout/plot_cells.py.
+0.37 mV after CDS.
+
+The real-number model (model/homogain_channel_model.sv) takes the same phase
+pins as the transistors. The model bench builds its parameters at each corner
+from block runs on the same netlist (the capacitors from an AC run, the OTA's
+gain from its operating point, the time constant, slew limit and zero-row
+offset from a 1.4 us step), replays the ramp's pins and column into it and
+compares the nine settled outputs. In the run above, the model bench's block
+runs at tt give Cs 999.9 fF, Cf 250.0 fF, Cp 73.3 fF, a time constant of 17.3 ns, a slew limit of 31 V/us and
+an output offset of 1.85 mV. The booster doublet leaves at most 25 uV of a 1 V
+step after eight time constants (fast), 1/40 of the 0.1 % band, so the model
+leaves it out.
+Records too long for CI run on the model with `make model-records`, whose
+results are in doc/model_records.rst (a 1,001-level linearity sweep and 1,000
+seeded rows of noise and offset, both met). The datasheet, doc/datasheet.rst,
+is generated with its plots by `make datasheet` from the same runs.
 
 ![OTA cells: ota_branch, booster_n and booster_p](doc/ota_layout.png)
 
-The real-number model, the sequencer's testbench around it and its OpenROAD flow
-are not built yet. Every open item is listed in `signoff/pending`, which CI
-prints. Each block's shortest testbench was also run at the crossings of the
-operating ranges, outside CI, and doc/crossings.rst gives what each run gave.
+Every open item is listed in `signoff/pending`, which CI prints. Each block's
+shortest testbench was also run at the crossings of the operating ranges,
+outside CI, and doc/crossings.rst gives what each run gave.
 
 ## Commands
 
@@ -114,25 +136,46 @@ layout, runs the tests and then `signoff run` on each configuration in
 | `make layout-png` | redraws doc/ota_layout.png from the GDS |
 | `make margins` | prints each OTA device's saturation margin on the schematic at tt, slow and fast |
 | `make crossings` | runs each block's shortest testbench at the crossings of the ranges and rewrites doc/crossings.rst |
+| `make logic` | runs the sequencer's testbench around the channel model and its reset test in Icarus |
+| `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slacks |
+| `make flow-png` | redraws doc/sequencer_layout.png from the routed GDS |
+| `make model-records` | runs the model's long records at tt and rewrites doc/model_records.rst and its plots |
+| `make datasheet` | rewrites doc/datasheet.rst and its plots from the last `make signoff` |
+| `python3 -m homogain.tester RECORD` | prints gain and offset from a tester's record of test-zero and test-step rows (format in doc/datasheet.rst, Production test) |
+
+## CI time
+
+Every bench prints the CPU time of its simulations (cpu_s). In the run above,
+the channel's benches took 129 CPU minutes at every corner together: settle 29,
+ramp 28, model 27 (its ramp is most of it), testmode 16, offset 13, ota_gain 4,
+start-up 3, the flow 2.5, power 2.4, the booster loops 2.3, model_gain 1.3 and
+the loop, noise and logic benches about 2 between them. The planted faults
+reran their short benches in 61 s of wall time. Both configurations took 20.4
+minutes of wall time on 8 cores, and `.ci/run` from a fresh clone, with its
+installs, build and tests, took 24.7 minutes of its 30.
 
 ## Tools
 
 The project needs ngspice (45, with XSPICE and its Icarus co-simulation
 library), Icarus Verilog, KLayout (the program, and the klayout module of
-Python 3), Python 3 with numpy and pytest, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last
-line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+Python 3), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys,
+Python 3 with numpy and pytest (and matplotlib for `make datasheet` and `make
+model-records`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
+`signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp |
-| benches/ | one ngspice testbench a figure, the bench models (pixel, next stage, reference levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml) |
+| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bench models (pixel, next stage, reference levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
 | layout/ | the drawing script of the three OTA cells (draw_ota.py, one module a cell, primitives.py), the project's own rule measurement rule_check.py and the picture script plot_cells.py |
-| homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset) and the tester procedure |
-| rtl/, tb/ | the sequencer and its testbench, and the shim that ngspice's d_cosim runs |
+| homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset), the model benches and records, the tester procedure and the datasheet generator |
+| model/ | the channel's real-number model |
+| rtl/, tb/ | the sequencer, its testbench, the logic bench around the model, the model's replay bench and the shim that ngspice's d_cosim runs |
+| flow/ | the sequencer's OpenROAD configuration, constraints, flow script and picture script |
 | signoff/ | the sign-off configurations (homogain.toml for the channel, ota.toml for the drawn OTA), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review, the design notes, the crossing table and the picture of the drawn cells |
+| doc/ | the datasheet, the model records, the design review, the design notes, the crossing table and the pictures |

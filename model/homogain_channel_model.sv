@@ -9,7 +9,10 @@ module homogain_channel_model #(
     parameter real CP_F = 0.1e-12,
     parameter real A_OTA = 1.0e6,
 
-    // settling, from a short step
+    // settling, from a short step; the same step measures the booster
+    // doublet's residue after 8 time constants (doublet_uv in the bench's
+    // model_parameters.json), which the datasheet's model table shows far
+    // inside the 0.1 % band at every corner, so the model carries no doublet
     parameter real TAU_S = 60.0e-9,
     parameter real SLEW_V_PER_S = 20.0e6,
 

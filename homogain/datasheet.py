@@ -1,11 +1,10 @@
-"""Channel datasheet"""
+"""Datasheet fragments and plots"""
 
 import argparse
 import contextlib
 import csv
 import json
 import math
-import os
 import re
 import sys
 import textwrap
@@ -27,9 +26,15 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m homogain.datasheet"
 CONFIG_FILES = {"homogain": "signoff/homogain.toml", "ota": "signoff/ota.toml",
                 "datasheet": "benches/datasheet.toml"}
+DEFAULT_CONFIGS = ("signoff/homogain.toml", "signoff/ota.toml")
 DEFAULT_RUNS = ("build/signoff/homogain", "build/signoff/ota")
 DEFAULT_SWEEP = "build/signoff/datasheet.sim.ota_sweep"
+FRAGMENT_FOLDER = "datasheet"
+DRAWN_CONFIG = "ota"
 DPI = 100
+
+# Rows of the column bank, by the name of their bench
+BANK_BENCH_PREFIXES = ("bank_", "column_")
 
 # Levels of benches/datasheet_ota_gain.sp
 SWEEP_LEVELS_MV = tuple(range(1200, 2401, 100))
@@ -42,6 +47,7 @@ REREAD_TOLERANCE = 1e-5
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATUS = re.compile(r"(met|missed|not measured|measured)( on the schematic)?( \(stretch\))?")
+STATISTIC = re.compile(r"(.*?),\s*((?:sigma/mean|sigma|3sigma|mean) of \d+ samples)")
 CELL_TITLE = re.compile(r"\* (\w+), extracted by (.+)")
 
 # Readable names of the cells, and of the drawn OTA as a whole
@@ -68,17 +74,6 @@ MODEL_PARAMETERS = (("cs_ff", "Cs", "fF"), ("cf_ff", "Cf", "fF"), ("cp_ff", "Cp"
 
 NOISE_GROUPS = (("ota", "OTA"), ("bias", "bias"), ("switches", "switches"), ("drivers", "phase drivers"),
                 ("next_stage", "next stage"), ("bench", "bench pixel and sources"))
-
-PINS = (
-    ("AVDD, AVSS", "supply", "3.0 to 3.6 V, 0 V", "analog supply"),
-    ("DVDD", "supply", "1.08 to 1.32 V", "low side of the level shifters, the sequencer's rail"),
-    ("COL", "in", "1.1 to 1.7 V", "column line"),
-    ("VREF", "in", "1.2 V", "OTA (+) input and reset level of the output"),
-    ("VTA, VTB", "in", "1.1 to 1.7 V", "injection levels, 1.50 V and 1.25 V for a 1 V output step"),
-    ("PH_RST, PH_COL, PH_TA, PH_TB", "in", "DVDD logic", "phases from the sequencer, high closes the switch"),
-    ("VOUT", "out", "1.2 to 2.4 V", "CDS output into the next stage"),
-)
-
 
 class DatasheetError(Exception):
     """An input that the datasheet cannot be made from."""
@@ -113,9 +108,21 @@ def limit_text(row):
     return "none"
 
 
+def split_statistic(where):
+    """Return a point name without the spread that signoff adds to it, and the spread."""
+    match = STATISTIC.fullmatch(where.strip())
+    if match:
+        return match.group(1), match.group(2)
+    return where, ""
+
+
 def parse_where(where):
-    """Return (corner, {condition: text}, sample) of a point such as 'tt temp=85 sample 3'."""
-    words = where.split()
+    """Return (corner, {condition: text}, sample) of a point such as 'tt temp=85 sample 3'.
+
+    A spread over mismatch samples, as in 'tt, sigma/mean of 30 samples', is
+    read as its corner and conditions.
+    """
+    words = split_statistic(where)[0].split()
     if not words:
         raise DatasheetError("an empty point name")
     corner, conditions, sample = words[0], {}, None
@@ -139,6 +146,7 @@ def point_folder(where):
 
 def describe_where(where):
     corner, conditions, sample = parse_where(where)
+    statistic = split_statistic(where)[1]
     words = [corner]
     for name, value in conditions.items():
         if name == "temp":
@@ -151,6 +159,8 @@ def describe_where(where):
             words.append(f"{name} {value}")
     if sample is not None:
         words.append(f"sample {sample}")
+    if statistic:
+        words.append(statistic)
     return ", ".join(words)
 
 
@@ -198,10 +208,16 @@ class Row:
     maximum: float = None
     stretch: bool = False
     specification: bool = False
+    statistic: str = ""
+    samples: int = 0
 
     @property
     def bench(self):
         return self.figure.rpartition(".")[0]
+
+    @property
+    def bank(self):
+        return self.bench.startswith(BANK_BENCH_PREFIXES)
 
     @property
     def label(self):
@@ -241,7 +257,8 @@ def read_config(path, root=ROOT):
                 raise DatasheetError(f"{path}: a [[spec]] row without a name or a figure")
             rows.append(Row(entry["name"], path.stem, entry["figure"], entry.get("about", ""),
                             entry.get("unit", ""), entry.get("min"), entry.get("max"),
-                            entry.get("stretch", False), locked))
+                            entry.get("stretch", False), locked, entry.get("statistic", ""),
+                            entry.get("samples", 0)))
         for entry in data.get("bench", []):
             benches[entry["name"]] = entry
         cells += data.get("library", {}).get("cells", [])
@@ -262,6 +279,10 @@ def read_pending(path):
             raise DatasheetError(f"{path}: line {line_number} has no reason: {line.strip()!r}")
         items[words[0]] = words[1].strip()
     return items
+
+
+def config_file(name):
+    return CONFIG_FILES.get(name, f"signoff/{name}.toml")
 
 
 # Run folders
@@ -420,7 +441,7 @@ class Run:
 
     @property
     def command(self):
-        config = CONFIG_FILES.get(self.config, f"signoff/{self.config}.toml")
+        config = config_file(self.config)
         if self.whole:
             return f"signoff run {config}"
         return f"signoff sim {config} {self.folder.name.split('.sim.', 1)[1].replace('+', ' ')}"
@@ -499,7 +520,7 @@ def assemble(configs, runs, pending, partial):
             if not holders:
                 if not partial:
                     given = ", ".join(str(run.folder) for run in runs) or "(none given)"
-                    source = CONFIG_FILES.get(config.name, config.path.name)
+                    source = config_file(config.name)
                     raise DatasheetError(f"row {row.name} of {source} is in none of the runs {given}")
                 results.append(result)
                 continue
@@ -560,50 +581,71 @@ class Absent:
 
 
 class Sources:
-    """The runs and configurations that the datasheet reads, and what it may leave out."""
+    """The runs and configurations that the datasheet reads, and what it may leave out.
+
+    The first configuration is the channel's, whose rows and benches the
+    sections read unless they name another.
+    """
 
     def __init__(self, configs, runs, results, partial):
         self.configs = {config.name: config for config in configs}
+        self.channel = configs[0].name
         self.runs = runs
         self.results = results
         self.partial = partial
         self.missing = []
         self.labels = {}
 
-    def find(self, name, config="homogain"):
+    def find(self, name, config=None):
+        config = config or self.channel
         for result in self.results:
             if result.row.name == name and result.row.config == config:
                 return result
         return None
 
-    def result(self, name, config="homogain"):
+    def result(self, name, config=None):
+        config = config or self.channel
         found = self.find(name, config)
         if found is None:
-            raise DatasheetError(f"{CONFIG_FILES[config]} has no row {name}")
+            raise DatasheetError(f"{config_file(config)} has no row {name}")
         return found
 
-    def bench(self, bench, config="homogain", optional=False):
+    def absent(self, what, reason, optional=False):
+        """Return Absent where the runs may lack what a section reads, or refuse."""
+        if not optional:
+            if not self.partial:
+                raise DatasheetError(reason)
+            self.missing.append(what)
+        return Absent(what, reason)
+
+    def rows(self, names, what):
+        """Return the results of rows that a section reads, or Absent where the configuration lacks one."""
+        lacking = [name for name in names if self.find(name) is None]
+        if lacking:
+            return self.absent(what, f"{config_file(self.channel)} has no row {', '.join(lacking)}")
+        return [self.result(name) for name in names]
+
+    def bench(self, bench, rows=(), optional=False):
         """Return the run and points of a bench, or Absent where the datasheet may say so.
 
         An optional bench may be missing from the configuration or give no value, and the
-        datasheet then says why. Any other bench must be in the runs unless they are partial.
+        datasheet then says why. Any other bench, and the rows that its section reads, must
+        be in the runs unless they are partial.
         """
-        configuration = self.configs[config]
-        rows = [result for result in self.results
-                if result.row.config == config and result.row.bench == bench]
+        configuration = self.configs[self.channel]
+        source = config_file(self.channel)
+        results = [result for result in self.results
+                   if result.row.config == self.channel and result.row.bench == bench]
         if bench not in configuration.benches:
-            if not optional:
-                raise DatasheetError(f"{CONFIG_FILES[config]} has no bench {bench}")
-            items = sorted({result.pending for result in rows if result.pending})
-            return Absent(bench, f"the {bench} bench is not in {CONFIG_FILES[config]} yet"
-                          + (f" (open item: {'; '.join(items)})" if items else ""))
-        held = [result for result in rows if result.run is not None]
+            items = sorted({result.pending for result in results if result.pending})
+            return self.absent(bench, f"the {bench} bench is not in {source} yet"
+                               + (f" (open item: {'; '.join(items)})" if items else ""), optional)
+        found = self.rows(rows, bench)
+        if isinstance(found, Absent):
+            return found
+        held = [result for result in results if result.run is not None]
         if not held:
-            reason = f"the {bench} bench is in none of the runs given"
-            if not self.partial:
-                raise DatasheetError(reason)
-            self.missing.append(bench)
-            return Absent(bench, reason)
+            return self.absent(bench, f"the {bench} bench is in none of the runs given")
         if len({result.run.folder for result in held}) > 1:
             raise DatasheetError(f"the rows of the {bench} bench come from more than one run; give one")
         wheres = list(dict.fromkeys(where for result in held for where, _ in result.values))
@@ -819,15 +861,13 @@ def plot_loop(data, rows, path):
     save(figure, path, "CDS loop gain", [data.run])
 
 
-def plot_ota_gain(data, sweep, rows, path):
-    """Plot the gain testbench's three levels, and the sweep where there is one.
+def read_ota_gain(data, sweep, rows):
+    """Return each point's three gains with its sweep, and the largest difference between the two.
 
     rows holds the rows of gain_low_db, gain_mid_db and gain_high_db at every corner.
     """
-    pyplot = _pyplot()
-    figure, axis = pyplot.subplots(figsize=(6, 3.6), layout="constrained")
     points = [where for where in data.wheres if parse_where(where)[2] is None]
-    differences = []
+    readings, differences = [], []
     for where in points:
         folder = data.run.point("ota_gain", where)
         with reading(folder):
@@ -835,12 +875,25 @@ def plot_ota_gain(data, sweep, rows, path):
         for name, row in rows.items():
             agree(gains[name], value_of(row, where), f"{folder}: {name}")
         signed_off = [gains[name] for name in rows]
-        axis.plot([1.2, 1.8, 2.4], signed_off, marker="o", linestyle="none", color=style(where)["color"])
+        levels = sweep_gains = None
         if sweep is not None:
             levels, sweep_gains = read_sweep_point(sweep.point("ota_sweep", where))
-            axis.plot(levels, sweep_gains, label=describe_where(where), **style(where))
             shared = [sweep_gains[SWEEP_LEVELS_MV.index(level)] for level in (1200, 1800, 2400)]
             differences += [abs(one - other) for one, other in zip(shared, signed_off)]
+        readings.append((where, signed_off, levels, sweep_gains))
+    return readings, (max(differences) if differences else None)
+
+
+def plot_ota_gain(readings, rows, path, runs):
+    """Plot the gain testbench's three levels, and the sweep where there is one."""
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), layout="constrained")
+    swept = False
+    for where, signed_off, levels, sweep_gains in readings:
+        axis.plot([1.2, 1.8, 2.4], signed_off, marker="o", linestyle="none", color=style(where)["color"])
+        if levels is not None:
+            swept = True
+            axis.plot(levels, sweep_gains, label=describe_where(where), **style(where))
         else:
             axis.plot([1.2, 1.8, 2.4], signed_off, label=describe_where(where), **style(where))
     mid, end = rows["gain_mid_db"].row.minimum, rows["gain_low_db"].row.minimum
@@ -848,11 +901,10 @@ def plot_ota_gain(data, sweep, rows, path):
     axis.axhline(end, color="0.3", linewidth=0.8, linestyle="-.", label="limit at 1.2 and 2.4 V")
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("open-loop DC gain (dB)")
-    axis.set_title("OTA gain with both boosters, testbench (dots) and sweep (lines)" if sweep else
+    axis.set_title("OTA gain with both boosters, testbench (dots) and sweep (lines)" if swept else
                    "OTA gain with both boosters")
     axis.legend(ncol=2)
-    save(figure, path, "OTA gain across the output range", [data.run] + ([sweep] if sweep else []))
-    return max(differences) if differences else None
+    save(figure, path, "OTA gain across the output range", runs)
 
 
 def plot_noise(figures, where, run, path):
@@ -883,7 +935,7 @@ def plot_offset(before, after, points, path, run):
     save(figure, path, "offset before and after CDS", [run])
 
 
-# Document
+# Fragments
 
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
@@ -896,29 +948,42 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def heading(text, mark="-"):
-    return f"{text}\n{mark * len(text)}\n"
-
-
-def block_diagram(readme):
-    match = re.search(r"```\n(.*?)```", _text(readme), re.S)
-    if not match:
-        raise DatasheetError(f"{readme}: no block diagram (a fenced block)")
-    lines = [f"   {line}" if line.strip() else "" for line in match.group(1).splitlines()]
-    return "::\n\n" + "\n".join(lines) + "\n"
+@dataclass
+class Fragment:
+    name: str
+    sources: list
+    parts: list = field(default_factory=list)
 
 
 class Writer:
-    """The datasheet text and its plots."""
+    """The datasheet's generated fragments and its plots.
 
-    def __init__(self, sources, sweep, out_dir):
+    The prose is doc/datasheet.rst, written by hand, which includes each
+    fragment from doc/datasheet/ and shows the plots. Nothing here writes it.
+    """
+
+    def __init__(self, sources, sweep, out_dir, plots=True):
         self.sources = sources
         self.sweep = sweep
         self.out_dir = out_dir
-        self.parts = []
+        self.plots = plots
+        self.fragments = []
+
+    # Text of the current fragment
+
+    def begin(self, name, sources=None):
+        if sources is None:
+            sources = self.sources.runs + ([self.sweep] if self.sweep else [])
+        self.fragments.append(Fragment(name, []))
+        self.reads(*sources)
+
+    def reads(self, *sources):
+        """Name the runs, or the configuration, that the current fragment is made from."""
+        texts = [source.describe() if isinstance(source, Run) else str(source) for source in sources]
+        self.fragments[-1].sources = list(dict.fromkeys(texts))
 
     def add(self, text):
-        self.parts.append(text.rstrip("\n") + "\n")
+        self.fragments[-1].parts.append(text.rstrip("\n") + "\n")
 
     def prose(self, text, first="", rest=""):
         self.add(textwrap.fill(" ".join(text.split()), width=100, initial_indent=first,
@@ -930,68 +995,28 @@ class Writer:
     def plot_path(self, name):
         return self.out_dir / f"datasheet_{name}.png"
 
-    def picture(self, name, alternative):
-        self.add(f".. image:: datasheet_{name}.png\n   :alt: {alternative}\n")
-
-    def missing(self, absent, what):
-        self.prose(f"{what} is not shown: {absent.reason}.")
-
-    def doc_image(self, name, alternative, made_by):
-        path = ROOT / "doc" / name
-        if not path.is_file():
-            if not self.sources.partial:
-                raise DatasheetError(f"{path} is missing; {made_by} makes it")
-            self.sources.missing.append(f"doc/{name}")
-            self.prose(f"The picture doc/{name} is not in this checkout yet ({made_by} makes it).")
-            return
-        relative = Path(os.path.relpath(path, self.out_dir.resolve()))
-        self.add(f".. image:: {relative.as_posix()}\n   :alt: {alternative}\n")
+    def not_redrawn(self, absent, what):
+        self.prose(f"{what} is not redrawn from these runs: {absent.reason}.")
 
     def caption(self, data, what, wheres=None):
         points = describe_points(wheres or data.wheres)
         self.prose(f"{what} from {data.run.folder}, {data.bench} testbench at {points}.")
 
-    # Sections
-
-    def header(self):
-        runs = [run.describe() for run in self.sources.runs]
-        if self.sweep is not None:
-            runs.append(self.sweep.describe())
-        lines = [f".. This file is generated by {COMMAND} from", *[f"   {text}" for text in runs],
-                 "   Change homogain/datasheet.py and run make datasheet rather than editing it."]
+    def header(self, fragment):
+        lines = [f".. Generated by {COMMAND} (make datasheet) from",
+                 *[f"   {text}" for text in fragment.sources],
+                 "   Do not edit this file by hand. Change homogain/datasheet.py or the runs, then run make datasheet."]
         if self.sources.partial:
-            lines.append("   Made with --partial: parts that these runs do not hold are marked as missing.")
-        self.add("\n".join(lines) + "\n")
-        self.add("homogain-column datasheet\n=========================\n")
+            lines.append("   Made with --partial: what these runs do not hold is marked as missing.")
+        if not self.plots:
+            lines.append("   Made with --no-plots: the plots were not redrawn.")
+        return "\n".join(lines) + "\n"
 
-    def introduction(self):
-        self.prose(
-            "homogain is one column of a CMOS image-sensor readout on IHP SG13G2, a "
-            "correlated-double-sampling (CDS) amplifier with a gain of 4. A switched-capacitor stage with "
-            "Cs = 1 pF and Cf = 0.25 pF is built around a single-ended telescopic OTA whose NMOS and PMOS "
-            "cascodes are each regulated by a booster amplifier, which raises the OTA's gain well above "
-            "what the plain cascode gives. A beta-multiplier with an rsil resistor and a start-up circuit "
-            "biases the channel, and four phase drivers turn the sequencer's 1.2 V phases into 3.3 V "
-            "transmission-gate drives. You connect the column line to COL, a 1.2 V reference to VREF and "
-            "the next stage's sampling capacitor to VOUT. A test-injection mode lets a production tester "
-            "measure gain and offset without light.")
-        self.add(block_diagram(ROOT / "README.md"))
+    # Fragments
 
-    def pins(self):
-        self.add(heading("Pins"))
-        self.add(list_table(["Pin", "Direction", "Range", "Function"], [list(pin) for pin in PINS],
-                            [22, 10, 18, 50]))
-        self.prose("The sequencer (cds_sequencer) takes clk, rst_n, start, test_en, test_step, "
-                   "reset_clocks[7:0] and signal_clocks[7:0], and drives the four phases, the next "
-                   "stage's sample strobe and busy.")
-
-    def conditions(self):
-        config = self.sources.configs["homogain"]
-        self.add(heading("Operating conditions"))
-        self.prose("The analog channel runs from an AVDD of 3.0 to 3.6 V over -20 to 85 C and uses "
-                   "sg13_hv devices only. DVDD is the sequencer's 1.2 V rail. Every figure below is "
-                   "judged at the three corners of the table, and rows that ask for both temperature ends "
-                   "run each corner at -20 C and at 85 C as well.")
+    def corners(self):
+        config = self.sources.configs[self.sources.channel]
+        self.begin("corners", [config_file(config.name)])
         rows = []
         for entry in config.corners:
             passives = list(dict.fromkeys(entry.get(part, "typical") for part in ("res", "cap", "hbt")))
@@ -1002,28 +1027,14 @@ class Writer:
         header = ["Corner", "Process", "AVDD", "DVDD", "Temperature", "Resistors, capacitors, bipolars"]
         self.add(list_table(header, rows))
 
-    def operation(self):
-        self.add(heading("Operation"))
-        self.prose("In the reset phase (PH_RST high) S_RST closes, so the OTA sits in unity feedback "
-                   "while Cs samples the column's reset level. S_RST then opens, the pixel transfers and "
-                   "the column falls by the signal. The charge moves onto Cf, so ::")
-        self.add("   VOUT = VREF + Vos + 4 (Vcol,reset - Vcol,signal)\n")
-        self.prose("The OTA offset Vos appears once at the output and is not multiplied by the gain. The "
-                   "output range of 1.2 to 2.4 V takes a column fall of up to 0.3 V. With CLK at 20 MHz and "
-                   "reset and signal lengths of 24 clocks, a row takes 52 clocks (2.6 us) and ends with the "
-                   "next stage's sample strobe. Between rows the signal-phase switch stays closed, so the "
-                   "input node never floats while VOUT matters.")
+    def result_cells(self, result):
+        row, line = result.row, result.line
+        if not result.measured:
+            return ["", ""]
+        return [value_text(line.worst, row.unit), describe_where(line.where)]
 
     def performance(self):
-        self.add(heading("Performance"))
-        self.prose(
-            "Each row below holds at every corner unless its text says otherwise, and the worst value is "
-            "given with the point where it occurs. The typical column gives the value at tt, or its range "
-            "where tt runs at both temperature ends or over mismatch samples. The netlist column says "
-            "what was simulated. The OTA's three cells (ota_branch, booster_n and booster_p) are drawn "
-            "and simulated from their extraction, while the bias, the CDS stage and the phase drivers are "
-            "simulated from their schematics with estimated wire loads. The run column names the folder "
-            "of the run that made the figure (see Sign-off runs). A stretch row gates nothing.")
+        self.begin("performance", self.sources.runs)
         if self.sources.partial:
             self.prose("This copy is made from partial runs. Rows marked 'not in these runs' were not "
                        "simulated for it, and the worst values cover only the points that the given runs "
@@ -1033,80 +1044,68 @@ class Writer:
         for title, locked in (("Rows of the specification", True), ("The project's own rows", False)):
             rows = []
             for result in self.sources.results:
-                if result.row.specification != locked:
+                if result.row.specification != locked or result.row.bank:
                     continue
-                row, line = result.row, result.line
-                measured = result.measured
+                row, measured = result.row, result.measured
+                worst, where = self.result_cells(result)
                 rows.append([f"{row.label} (``{row.name}``)", limit_text(row),
-                             typical_text(result) if measured else "",
-                             value_text(line.worst, row.unit) if measured else "",
-                             describe_where(line.where) if measured else "",
+                             typical_text(result) if measured else "", worst, where,
                              self.sources.source(result) if measured else "",
                              result.run.label if result.run else "", status_text(result)])
-            self.prose(f"{title}:")
-            self.add(list_table(header, rows, widths))
+            if rows:
+                self.prose(f"{title}:")
+                self.add(list_table(header, rows, widths))
 
     def transfer(self):
-        self.add(heading("Transfer and linearity"))
-        self.prose("The ramp testbench runs the whole channel with the sequencer through one overload row "
-                   "and then nine pixel levels. The gain is the slope of the line through the first and "
-                   "last settled outputs, taken against the column's own steps, and the INL is the "
-                   f"largest deviation from that line in percent of the {FULL_SCALE_V:g} V output range.")
-        data = self.sources.bench("ramp")
+        self.begin("transfer")
+        data = self.sources.bench("ramp", ("function_typ", "function", "inl"))
         if isinstance(data, Absent):
-            return self.missing(data, "The transfer plot")
-        plot_transfer(data, [self.sources.result("function_typ"), self.sources.result("function")],
-                      self.sources.result("inl"), self.plot_path("transfer"))
-        self.picture("transfer", "nine-level transfer and its INL")
+            return self.not_redrawn(data, "The transfer plot")
+        self.reads(data.run)
+        if self.plots:
+            plot_transfer(data, [self.sources.result("function_typ"), self.sources.result("function")],
+                          self.sources.result("inl"), self.plot_path("transfer"))
         self.caption(data, "Transfer and INL")
 
     def settling(self):
-        self.add(heading("Settling"))
-        self.prose("The settle testbench steps the output by 1 V and holds the signal phase for 5 us. The "
-                   "settling time runs from the pixel's 50 % point to the last time that VOUT leaves a "
-                   "band of 0.1 % of the step around its value at the sample strobe, so the booster "
-                   "doublet's tail counts.")
-        data = self.sources.bench("settle")
+        self.begin("settling")
+        data = self.sources.bench("settle", ("settling",))
         if isinstance(data, Absent):
-            return self.missing(data, "The settling plot")
-        plot_settling(data, self.sources.result("settling"), self.plot_path("settling"))
-        self.picture("settling", "settling of a 1 V output step with its 0.1 % band")
+            return self.not_redrawn(data, "The settling plot")
+        self.reads(data.run)
+        if self.plots:
+            plot_settling(data, self.sources.result("settling"), self.plot_path("settling"))
         self.caption(data, "Settling")
 
     def stability(self):
-        self.add(heading("Stability"))
-        self.prose("The CDS loop is broken at the OTA output by a two-injection probe, with the next "
-                   "stage's capacitor as its load, in the amplify phase (feedback through Cf) and in the "
-                   "reset phase (unity feedback, the harder loop). The dot on each phase curve marks the "
-                   "unity-gain frequency. The booster loops are broken at each booster's output with the "
-                   "OTA alone and inside the closed CDS loop, and their margins are in the performance "
-                   "tables.")
-        data = self.sources.bench("loop")
+        self.begin("loop")
+        data = self.sources.bench("loop", ("phase_margin_amplify", "phase_margin_reset"))
         if isinstance(data, Absent):
-            return self.missing(data, "The loop-gain plot")
-        rows = {phase: self.sources.result(f"phase_margin_{phase}") for phase in ("amplify", "reset")}
-        plot_loop(data, rows, self.plot_path("loop"))
-        self.picture("loop", "loop gain and phase of the CDS loop in both phases")
+            return self.not_redrawn(data, "The loop-gain plot")
+        self.reads(data.run)
+        if self.plots:
+            rows = {phase: self.sources.result(f"phase_margin_{phase}") for phase in ("amplify", "reset")}
+            plot_loop(data, rows, self.plot_path("loop"))
         self.caption(data, "Loop gain")
 
     def ota_gain(self):
-        self.add(heading("OTA gain"))
-        self.prose("The gain testbench servos the OTA's output to 1.2, 1.8 and 2.4 V at DC and reads the "
-                   "open-loop gain at 0.1 Hz (dots). At the top of the range the gain falls because "
-                   "impact ionisation in the NMOS cascode, which boosting cannot remove, takes over.")
-        data = self.sources.bench("ota_gain")
+        self.begin("ota_gain")
+        names = {"gain_low_db": "ota_gain_low_corners", "gain_mid_db": "ota_gain_mid",
+                 "gain_high_db": "ota_gain_high_corners"}
+        data = self.sources.bench("ota_gain", tuple(names.values()))
         if isinstance(data, Absent):
-            return self.missing(data, "The OTA gain plot")
+            return self.not_redrawn(data, "The OTA gain plot")
+        self.reads(data.run, *([self.sweep] if self.sweep else []))
         points = [where for where in data.wheres if parse_where(where)[2] is None]
         if self.sweep is not None:
             held = [where for where, _ in self.sweep.values.get("ota_sweep_mid", [])]
             if absent := [where for where in points if where not in held]:
                 raise DatasheetError(f"{self.sweep.folder}: the sweep has no point {absent[0]}")
-        rows = {"gain_low_db": self.sources.result("ota_gain_low_corners"),
-                "gain_mid_db": self.sources.result("ota_gain_mid"),
-                "gain_high_db": self.sources.result("ota_gain_high_corners")}
-        difference = plot_ota_gain(data, self.sweep, rows, self.plot_path("ota_gain"))
-        self.picture("ota_gain", "OTA open-loop gain across the output range")
+        rows = {figure: self.sources.result(name) for figure, name in names.items()}
+        readings, difference = read_ota_gain(data, self.sweep, rows)
+        if self.plots:
+            plot_ota_gain(readings, rows, self.plot_path("ota_gain"),
+                          [data.run] + ([self.sweep] if self.sweep else []))
         self.caption(data, "OTA gain", points)
         if self.sweep is None:
             self.prose("The lines join the three levels, because the datasheet's sweep is not in these "
@@ -1118,22 +1117,21 @@ class Writer:
                        f"{number(difference, 2)} dB at most.")
 
     def noise(self):
-        self.add(heading("Noise"))
-        self.prose("The input-referred noise is an estimate from .noise plus kT/C, not a periodic noise "
-                   "analysis, because ngspice has no periodic noise analysis and its devices are silent "
-                   "in transient. The estimate adds in power the noise of the charge that the summing "
-                   "node keeps when S_RST opens, the signal phase's noise on the next stage's capacitor "
-                   "over the gain of 4, and the next stage's own kT/C where the .noise does not already "
-                   "hold it. Each term is counted once.")
-        data = self.sources.bench("noise")
+        self.begin("noise")
+        data = self.sources.bench("noise", ("noise",))
         if isinstance(data, Absent):
-            return self.missing(data, "The noise estimate")
+            return self.prose(f"The noise estimate's terms and contributors are not shown: {data.reason}.")
+        self.reads(data.run)
         row = self.sources.result("noise")
         where = row.line.where
         folder = data.run.point("noise", where)
         with reading(folder):
-            figures = measure_noise(folder, temperature(self.sources.configs["homogain"], where))
+            figures = measure_noise(folder, temperature(self.sources.configs[self.sources.channel], where))
         agree(figures["vn_in_uv"], value_of(row, where), f"{folder}: vn_in_uv")
+        if self.plots:
+            plot_noise(figures, where, data.run, self.plot_path("noise"))
+        self.prose(f"Noise contributors from {folder}, summed from each device's noise parts. The "
+                   "signal-phase contributors are divided by the gain of 4.")
         terms = [("reset sample (charge kept on the summing node)", "vn_reset_uv"),
                  ("signal phase, held by the next stage, over 4", "vn_signal_uv"),
                  ("next stage's own kT/C shortfall, over 4", "vn_sample_uv"),
@@ -1142,21 +1140,13 @@ class Writer:
         self.prose(f"The estimate is highest at {describe_where(where)}, where its terms are:")
         rows = [[text, number(figures[name], 3)] for text, name in terms]
         self.add(list_table(["Term", "Input-referred rms (uV)"], rows))
-        plot_noise(figures, where, data.run, self.plot_path("noise"))
-        self.picture("noise", "noise contributors of both phases")
-        self.prose(f"Noise contributors from {folder}, summed from each device's noise parts. The "
-                   "signal-phase contributors are divided by the gain of 4.")
 
     def offset(self):
-        self.add(heading("Offset"))
-        self.prose("The offset is untrimmed. The offset testbench runs one row with no signal through the "
-                   "whole channel over fixed-seed mismatch samples at tt. Before CDS is the OTA's own "
-                   "offset in unity feedback, referred to the input as (1 + 4)/4 times VOUT - VREF at the "
-                   "end of the reset phase. After CDS is the row's output less VREF and 4 times the "
-                   "column's own difference, over 4. Both are input-referred.")
-        data = self.sources.bench("offset")
+        self.begin("offset")
+        data = self.sources.bench("offset", ("offset_before_cds", "offset_after_cds"))
         if isinstance(data, Absent):
-            return self.missing(data, "The offset spread")
+            return self.prose(f"The offset spread is not shown: {data.reason}.")
+        self.reads(data.run)
         before_row = self.sources.result("offset_before_cds")
         after_row = self.sources.result("offset_after_cds")
         before, after = [], []
@@ -1168,108 +1158,23 @@ class Writer:
                 agree(figures[name], value_of(row, where), f"{folder}: {name}")
             before.append(figures["offset_before_uv"])
             after.append(figures["offset_after_uv"])
+        if self.plots:
+            plot_offset(before, after, describe_points(data.wheres), self.plot_path("offset"), data.run)
+        self.caption(data, "Offset")
         rows = []
         for text, values in (("before CDS", before), ("after CDS", after)):
             rows.append([text, *(number(1e-3 * figure, 2) for figure in spread(values))])
         self.prose(f"Over {len(before)} samples (input-referred, mV):")
         self.add(list_table(["Offset", "Mean", "Standard deviation", "Worst magnitude"], rows))
-        plot_offset(before, after, describe_points(data.wheres), self.plot_path("offset"), data.run)
-        self.picture("offset", "histograms of the offset before and after CDS")
-        self.caption(data, "Offset")
-
-    def model(self):
-        self.add(heading("Real-number model"))
-        self.prose("The SystemVerilog model of the channel takes the same phase pins as the transistors. "
-                   "Its gain, time constant, slew limit and offset come from block runs at the same "
-                   "corner, and it is compared with the transistors' nine settled outputs of the ramp. "
-                   "Its noise sample is switched off there, because the transistors are silent in "
-                   "transient. Records too long for sign-off (a linearity sweep of 1,001 levels and the "
-                   "noise and offset of 1,000 seeded rows) run on the model with ``make model-records``, "
-                   "and model_records.rst gives their results.")
-        data = self.sources.bench("model", optional=True)
-        if isinstance(data, Absent):
-            return self.prose(f"This datasheet has no model figures: {data.reason}.")
-        agreement = self.sources.result("model_agreement")
-        names = [name for name, _, _ in MODEL_PARAMETERS] + ["max_error_mv"]
-        columns = {where: read_model_point(data.run.point("model", where), names) for where in data.wheres}
-        for where, values in columns.items():
-            agree(values["max_error_mv"], value_of(agreement, where),
-                  f"{data.run.point('model', where)}: max_error_mv")
-        rows = [[f"{text} ({unit})", *[number(columns[where][name]) for where in columns]]
-                for name, text, unit in MODEL_PARAMETERS]
-        rows.append(["largest difference from the transistors (mV)",
-                     *[number(columns[where]["max_error_mv"]) for where in columns]])
-        own_gain = self.sources.find("model_gain")
-        if own_gain is not None and own_gain.measured:
-            rows.append(["model's own gain, two rows (V/V)",
-                         *[number(value_of(own_gain, where)) for where in columns]])
-        self.add(list_table(["Parameter", *[describe_where(where) for where in columns]], rows))
-        self.caption(data, "Parameters")
-
-    def sequencer(self):
-        self.add(heading("Sequencer"))
-        self.prose("The sequencer is built from the kit's 1.2 V standard cells and runs on DVDD. Its "
-                   "self-checking bench drives the channel model, its reset test counts unknown outputs "
-                   "in Icarus, and it goes through the kit's OpenROAD flow at 20 MHz, read at the slow "
-                   "and fast corners with a 5 % derate.")
-        rows = []
-        for name in ("logic_bench", "logic_reset", "flow_route", "flow_slack_slow", "flow_slack_fast"):
-            result = self.sources.result(name)
-            rows.append([result.row.label, limit_text(result.row),
-                         value_text(result.line.worst, result.row.unit) if result.measured else "",
-                         status_text(result)])
-        self.add(list_table(["Figure", "Limit", "Value", "Status"], rows))
-        self.doc_image("sequencer_layout.png", "routed sequencer", "make flow-png")
-
-    def layout(self):
-        self.add(heading("Layout of the OTA"))
-        self.prose("The OTA with both boosters is drawn as three cells from the kit's parameterised "
-                   "cells, with a common-centroid input pair, and each cell is checked by the kit's DRC "
-                   "deck, by LVS and by the project's own measurement of LU.b and the wide-metal "
-                   "spacings.")
-        self.doc_image("ota_layout.png", "OTA cells ota_branch, booster_n and booster_p", "make layout-png")
-        runs = [run for run in self.sources.runs if run.config == "ota" and run.whole]
-        if not runs:
-            if not self.sources.partial:
-                raise DatasheetError("no whole run of signoff/ota.toml is given")
-            self.sources.missing.append("the checks of the OTA run")
-            return self.prose("The checks of the drawn cells are not shown: no whole run of "
-                              "signoff/ota.toml is given.")
-        checks = runs[0].report["checks"]
-        rows = []
-        for name, check in checks.items():
-            items = check.get("items", [])
-            passed = sum(item.get("status") == "pass" for item in items)
-            rows.append([name, check.get("status", ""), f"{passed} of {len(items)}"])
-        self.prose(f"Checks of {runs[0].folder}:")
-        self.add(list_table(["Check", "Status", "Items passed"], rows))
 
     def production_test(self):
-        self.add(heading("Production test"))
-        self.prose("In test mode S_COL stays open and the tester's levels VTA and VTB are placed onto Cs, so "
-                   "gain and offset can be measured without light. Drive VREF at 1.2 V, VTA at 1.50 V and "
-                   "VTB at 1.25 V, then run two sorts of row with test_en high when start is taken:")
-        self.bullet("a test-zero row, with test_step low, keeps S_TA closed in both phases, so its output is "
-                    "the channel's offset above VREF;")
-        self.bullet("a test-step row, with test_step high, connects VTA in the reset phase and VTB in the "
-                    "signal phase (S_TA opens one clock before S_TB closes), so its output rises by the gain "
-                    "times VTA - VTB, 1 V at a gain of 4.")
-        self.prose("Sample VOUT at each row's sample strobe and write a record, one 'name = value' line "
-                   "each, in volts. The levels vref_v, vta_v and vtb_v are given once. zero_v and step_v "
-                   "are given once for each row sampled and are averaged, and text after '#' is a comment. "
-                   "Then run ::")
-        self.add("   python3 -m homogain.tester RECORD\n")
-        self.prose("It prints gain_test = (step_v - zero_v)/(vta_v - vtb_v), offset_out_mv = zero_v - vref_v "
-                   "in mV and offset_in_mv, the output offset over gain_test. It exits non-zero without a "
-                   "figure when a field is missing, unknown or not a number, when a level is given twice, "
-                   "when vtb_v is not below vta_v, or when the two outputs are equal. The test-mode gain "
-                   "matches the normal gain within the limit of the test_gain_match row at every corner, so "
-                   "you can take gain_test as the channel's gain.")
-
-        # rebuild an example record from the testmode testbench
-        data = self.sources.bench("testmode")
+        self.begin("production_test")
+        data = self.sources.bench("testmode", ("test_gain_match",))
         if isinstance(data, Absent):
             return self.prose(f"No example record is given: {data.reason}.")
+        self.reads(data.run)
+
+        # rebuild an example record from the testmode testbench
         where = "tt" if "tt" in data.wheres else data.wheres[0]
         folder = data.run.point("testmode", where)
         with reading(folder):
@@ -1290,10 +1195,84 @@ class Writer:
                    f"{figures['offset_out_mv']:.2f} mV. The normal rows of the same run give "
                    f"{figures['gain_normal']:.4f}.")
 
+    def model(self):
+        self.begin("model")
+        data = self.sources.bench("model", ("model_agreement",), optional=True)
+        if isinstance(data, Absent):
+            return self.prose(f"This datasheet has no model figures: {data.reason}.")
+        self.reads(data.run)
+        agreement = self.sources.result("model_agreement")
+        names = [name for name, _, _ in MODEL_PARAMETERS] + ["max_error_mv"]
+        columns = {where: read_model_point(data.run.point("model", where), names) for where in data.wheres}
+        for where, values in columns.items():
+            agree(values["max_error_mv"], value_of(agreement, where),
+                  f"{data.run.point('model', where)}: max_error_mv")
+        rows = [[f"{text} ({unit})", *[number(columns[where][name]) for where in columns]]
+                for name, text, unit in MODEL_PARAMETERS]
+        rows.append(["largest difference from the transistors (mV)",
+                     *[number(columns[where]["max_error_mv"]) for where in columns]])
+        own_gain = self.sources.find("model_gain")
+        if own_gain is not None and own_gain.measured:
+            rows.append(["model's own gain, two rows (V/V)",
+                         *[number(value_of(own_gain, where)) for where in columns]])
+        self.add(list_table(["Parameter", *[describe_where(where) for where in columns]], rows))
+        self.caption(data, "Parameters")
+
+    def sequencer(self):
+        self.begin("sequencer")
+        results = self.sources.rows(("logic_bench", "logic_reset", "flow_route", "flow_slack_slow",
+                                     "flow_slack_fast"), "the sequencer's rows")
+        if isinstance(results, Absent):
+            return self.prose(f"The sequencer's figures are not shown: {results.reason}.")
+        self.reads(*[result.run for result in results if result.run is not None])
+        rows = []
+        for result in results:
+            rows.append([result.row.label, limit_text(result.row),
+                         value_text(result.line.worst, result.row.unit) if result.measured else "",
+                         status_text(result)])
+        self.add(list_table(["Figure", "Limit", "Value", "Status"], rows))
+
+    def layout(self):
+        self.begin("layout")
+        runs = [run for run in self.sources.runs if run.config == DRAWN_CONFIG and run.whole]
+        if not runs:
+            reason = f"no whole run of {config_file(DRAWN_CONFIG)} is given"
+            if not self.sources.partial:
+                raise DatasheetError(reason)
+            self.sources.missing.append("the checks of the OTA run")
+            return self.prose(f"The checks of the drawn cells are not shown: {reason}.")
+        self.reads(runs[0])
+        checks = runs[0].report["checks"]
+        rows = []
+        for name, check in checks.items():
+            items = check.get("items", [])
+            passed = sum(item.get("status") == "pass" for item in items)
+            rows.append([name, check.get("status", ""), f"{passed} of {len(items)}"])
+        self.prose(f"Checks of {runs[0].folder}:")
+        self.add(list_table(["Check", "Status", "Items passed"], rows))
+
+    def bank(self):
+        channel = self.sources.channel
+        results = [result for result in self.sources.results
+                   if result.row.config == channel and result.row.bank]
+        self.begin("bank", [run for run in self.sources.runs if run.config == channel])
+        if not results:
+            prefixes = " or ".join(f"``{prefix}``" for prefix in BANK_BENCH_PREFIXES)
+            return self.prose(f"{config_file(channel)} holds no row of the column bank yet (a row whose "
+                              f"bench's name begins with {prefixes}).")
+        rows = []
+        for result in results:
+            row = result.row
+            limit = limit_text(row)
+            if row.statistic:
+                limit += f", {row.statistic} of {row.samples} samples"
+            worst, where = self.result_cells(result)
+            status = status_text(result) if result.run else "not measured: not in these runs"
+            rows.append([f"{row.label} (``{row.name}``)", limit, worst, where, status])
+        self.add(list_table(["Row", "Limit", "Worst", "Where", "Status"], rows, [30, 16, 10, 16, 28]))
+
     def runs(self):
-        self.add(heading("Sign-off runs"))
-        self.prose("The figures come from these runs. Only a run of signoff run whose verdict is PASS is "
-                   "signed off, and OPEN means that everything that failed is on the list of open items.")
+        self.begin("runs")
         for run in self.sources.runs + ([self.sweep] if self.sweep else []):
             if run.whole:
                 checks = ", ".join(f"{name} {check.get('status', '')}"
@@ -1306,45 +1285,58 @@ class Writer:
             self.prose(f"This copy leaves out what these runs do not hold: {missing}.")
 
     def write(self):
-        self.header()
-        self.introduction()
-        self.pins()
-        self.conditions()
-        self.operation()
-        self.performance()
-        for section in (self.transfer, self.settling, self.stability, self.ota_gain, self.noise, self.offset,
-                        self.production_test, self.model, self.sequencer, self.layout, self.runs):
+        sections = (self.corners, self.performance, self.transfer, self.settling, self.stability, self.ota_gain,
+                    self.noise, self.offset, self.production_test, self.model, self.sequencer, self.layout,
+                    self.bank, self.runs)
+        for section in sections:
             print(f"datasheet: {section.__name__}")
             section()
-        path = self.out_dir / "datasheet.rst"
-        path.write_text("\n".join(self.parts))
-        print(f"datasheet: wrote {path}")
-        return path
+
+        # write every fragment once all have been read
+        folder = self.out_dir / FRAGMENT_FOLDER
+        folder.mkdir(parents=True, exist_ok=True)
+        paths = []
+        for fragment in self.fragments:
+            path = folder / f"{fragment.name}.rst"
+            path.write_text("\n".join([self.header(fragment), *fragment.parts]))
+            print(f"datasheet: wrote {path}")
+            paths.append(path)
+        return paths
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND,
-                                     description="Write doc/datasheet.rst and its plots from sign-off runs.")
+    parser = argparse.ArgumentParser(
+        prog=COMMAND, description="Write the datasheet's generated fragments and plots from sign-off runs.")
     parser.add_argument("runs", nargs="*", default=list(DEFAULT_RUNS), metavar="RUN_FOLDER",
                         help=f"folders of signoff run or signoff sim (default: {' '.join(DEFAULT_RUNS)})")
+    parser.add_argument("--config", action="append", metavar="TOML",
+                        help="configuration under --root, the channel's first"
+                             f" (default: {' '.join(DEFAULT_CONFIGS)})")
+    parser.add_argument("--pending", default="signoff/pending", help="open items under --root")
+    parser.add_argument("--root", default=str(ROOT), help="folder that the configurations' paths start from")
     parser.add_argument("--sweep", default=DEFAULT_SWEEP,
                         help=f"folder of the OTA gain sweep (default: {DEFAULT_SWEEP})")
     parser.add_argument("--partial", action="store_true",
                         help="mark what the runs do not hold as missing, in place of failing")
-    parser.add_argument("--out", default="doc", help="folder of the datasheet and its plots (default: doc)")
+    parser.add_argument("--no-plots", dest="plots", action="store_false",
+                        help="write the fragments only, and leave the plots as they are")
+    parser.add_argument("--out", default="doc",
+                        help=f"folder of the plots; the fragments go in its {FRAGMENT_FOLDER}/ (default: doc)")
     arguments = parser.parse_args(argv)
 
     try:
         # read the configurations, open items and runs
-        configs = [read_config(ROOT / "signoff" / f"{name}.toml") for name in ("homogain", "ota")]
-        pending = read_pending(ROOT / "signoff" / "pending")
+        root = Path(arguments.root)
+        configs = [read_config(root / name, root=root) for name in arguments.config or DEFAULT_CONFIGS]
+        pending = read_pending(root / arguments.pending)
+        names = [config.name for config in configs]
         runs = []
         for folder in arguments.runs:
             print(f"datasheet: reading {folder}")
             run = read_run(folder)
-            if run.config not in ("homogain", "ota"):
-                raise DatasheetError(f"{folder} is a run of {run.config},"
-                                     " not of signoff/homogain.toml or signoff/ota.toml")
+            if run.config not in names:
+                raise DatasheetError(f"{folder} is a run of {run.config}, not of "
+                                     + " or ".join(config_file(name) for name in names))
             runs.append(run)
         sweep = None
         if Path(arguments.sweep).is_dir() or not arguments.partial:
@@ -1355,10 +1347,10 @@ def main(argv=None):
         if sweep is None:
             sources.missing.append("the OTA gain sweep")
 
-        # write the text and the plots
+        # write the fragments and the plots
         out_dir = Path(arguments.out)
         out_dir.mkdir(parents=True, exist_ok=True)
-        Writer(sources, sweep, out_dir).write()
+        Writer(sources, sweep, out_dir, arguments.plots).write()
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -9,6 +10,16 @@ from pathlib import Path
 LEVELS = ("vref_v", "vta_v", "vtb_v")
 SAMPLES = ("zero_v", "step_v")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+COLUMN_LINE = re.compile(r"column(?:\s+(.*))?", re.IGNORECASE)
+
+# Test limits of a column
+# The offset bound is that of the row offset_after_cds, 2500 uV at the input.
+NOMINAL_GAIN = 4.0
+GAIN_TOLERANCE = 0.01
+OFFSET_IN_LIMIT_MV = 2.5
+
+# Exit status of a bank record with a failing column, after its figures
+EXIT_FAILED_COLUMNS = 3
 
 
 class RecordError(ValueError):
@@ -77,14 +88,148 @@ def tester_figures(y_zero, y_step, vta_v, vtb_v, vref_v):
     return {"gain_test": gain, "offset_out_mv": 1e3 * offset, "offset_in_mv": 1e3 * offset / gain}
 
 
-def read_record(path):
-    """Return the tester's figures of a record file."""
+def _read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise RecordError(f"cannot read {path} ({error.strerror})") from None
-    levels, samples = parse_record(text)
+
+
+def read_record(path):
+    """Return the tester's figures of a record file."""
+    levels, samples = parse_record(_read_text(path))
     return tester_figures(samples["zero_v"], samples["step_v"], levels["vta_v"], levels["vtb_v"], levels["vref_v"])
+
+
+# Records of a bank
+
+def _column_line(line):
+    return "=" not in line and COLUMN_LINE.fullmatch(line) is not None
+
+
+def is_bank_record(text):
+    """Return whether a record holds column blocks."""
+    return any(_column_line(raw.split("#", 1)[0].strip()) for raw in text.splitlines())
+
+
+def parse_bank_record(text):
+    """Return the levels and each column's averaged outputs of a bank's record.
+
+    The levels come once, before the first 'column N' line. Each column line
+    opens the block of column N, and the zero_v and step_v lines up to the
+    next column line are that column's samples.
+    """
+    levels, columns, current = {}, {}, None
+    for line_number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+
+        # open a column block
+        if _column_line(line):
+            label = COLUMN_LINE.fullmatch(line).group(1) or ""
+            if not re.fullmatch(r"[0-9]+", label):
+                raise RecordError(f"line {line_number}: not 'column N' with a whole number: {raw.strip()!r}")
+            number = int(label)
+            if number in columns:
+                raise RecordError(f"line {line_number}: column {number} is given twice"
+                                  f" (first at line {columns[number]['line']})")
+            current = columns[number] = {"line": line_number, **{name: [] for name in SAMPLES}}
+            continue
+
+        match = LINE.match(line)
+        if not match:
+            raise RecordError(f"line {line_number}: not 'name = value': {raw.strip()!r}")
+        name, value = match.group(1).lower(), match.group(2)
+        if name in LEVELS:
+            if current is not None:
+                raise RecordError(f"line {line_number}: {name} lies in a column block;"
+                                  " give the levels once, before the first column line")
+            if name in levels:
+                raise RecordError(f"line {line_number}: {name} is given twice")
+            levels[name] = _number(value, name, line_number)
+        elif name in SAMPLES:
+            if current is None:
+                raise RecordError(f"line {line_number}: {name} lies outside any column block")
+            current[name].append(_number(value, name, line_number))
+        else:
+            raise RecordError(f"line {line_number}: unknown field {name}")
+
+    # check that every column is whole
+    missing = [name for name in LEVELS if name not in levels]
+    if missing:
+        raise RecordError(f"missing field {', '.join(missing)}")
+    for number, column in columns.items():
+        if not any(column[name] for name in SAMPLES):
+            raise RecordError(f"column {number} (line {column['line']}) has no samples")
+        missing = [name for name in SAMPLES if not column[name]]
+        if missing:
+            raise RecordError(f"column {number} (line {column['line']}): missing field {', '.join(missing)}")
+    if len(columns) < 2:
+        raise RecordError("a bank record needs two columns or more for its spread;"
+                          " write a single channel's record without a column line")
+    averaged = {number: {name: statistics.fmean(columns[number][name]) for name in SAMPLES}
+                for number in sorted(columns)}
+    return levels, averaged
+
+
+def column_verdict(figures):
+    """Return the reasons that a column fails the test limits, none when it passes."""
+    failures = []
+    low, high = NOMINAL_GAIN * (1 - GAIN_TOLERANCE), NOMINAL_GAIN * (1 + GAIN_TOLERANCE)
+    if not low <= figures["gain_test"] <= high:
+        failures.append(f"gain_test outside {low:g} to {high:g}")
+    if abs(figures["offset_in_mv"]) > OFFSET_IN_LIMIT_MV:
+        failures.append(f"offset_in_mv beyond {OFFSET_IN_LIMIT_MV:g} mV")
+    return failures
+
+
+def bank_figures(levels, columns):
+    """Return each column's figures and verdict, and the spread over the columns."""
+    figures = {}
+    for number, samples in columns.items():
+        try:
+            column = tester_figures(samples["zero_v"], samples["step_v"], levels["vta_v"], levels["vtb_v"],
+                                    levels["vref_v"])
+        except RecordError as error:
+            raise RecordError(f"column {number}: {error}") from None
+        column["failures"] = column_verdict(column)
+        column["passed"] = not column["failures"]
+        figures[number] = column
+
+    # spread over the columns, sample standard deviations
+    numbers = list(figures)
+    gains = [figures[number]["gain_test"] for number in numbers]
+    offsets = [figures[number]["offset_in_mv"] for number in numbers]
+    gain_worst = max(numbers, key=lambda number: abs(figures[number]["gain_test"] - NOMINAL_GAIN))
+    offset_worst = max(numbers, key=lambda number: abs(figures[number]["offset_in_mv"]))
+    failed = [number for number in numbers if not figures[number]["passed"]]
+    spread = {"columns": len(numbers),
+              "gain_mean": statistics.fmean(gains),
+              "gain_sigma_over_mean": statistics.stdev(gains) / statistics.fmean(gains),
+              "offset_in_mean_mv": statistics.fmean(offsets),
+              "offset_in_sigma_mv": statistics.stdev(offsets),
+              "gain_worst": figures[gain_worst]["gain_test"], "gain_worst_column": gain_worst,
+              "offset_in_worst_mv": figures[offset_worst]["offset_in_mv"], "offset_in_worst_column": offset_worst,
+              "columns_failed": len(failed)}
+    return {"columns": figures, "spread": spread, "failed": failed}
+
+
+def read_bank_record(path):
+    """Return each column's figures and verdict, and the spread, of a bank's record file."""
+    return bank_figures(*parse_bank_record(_read_text(path)))
+
+
+def bank_lines(bank):
+    """Return the printed lines of a bank's figures."""
+    lines = []
+    for number, figures in bank["columns"].items():
+        values = ", ".join(f"{name} = {figures[name]:.7g}" for name in ("gain_test", "offset_out_mv", "offset_in_mv"))
+        verdict = "pass" if figures["passed"] else f"fail ({'; '.join(figures['failures'])})"
+        lines.append(f"column {number}: {values}, {verdict}")
+    for name, value in bank["spread"].items():
+        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+    return lines
 
 
 def main(argv=None):
@@ -93,10 +238,20 @@ def main(argv=None):
         print("usage: python3 -m homogain.tester RECORD", file=sys.stderr)
         return 2
     try:
-        figures = read_record(argv[0])
+        text = _read_text(argv[0])
+        if is_bank_record(text):
+            bank = bank_figures(*parse_bank_record(text))
+        else:
+            bank = None
+            levels, samples = parse_record(text)
+            figures = tester_figures(samples["zero_v"], samples["step_v"], levels["vta_v"], levels["vtb_v"],
+                                     levels["vref_v"])
     except RecordError as error:
         print(f"homogain.tester: {argv[0]}: {error}", file=sys.stderr)
         return 1
+    if bank is not None:
+        print("\n".join(bank_lines(bank)))
+        return EXIT_FAILED_COLUMNS if bank["failed"] else 0
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
     return 0

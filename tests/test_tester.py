@@ -78,3 +78,130 @@ def test_command_fails_without_figures(case):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "homogain.tester" in done.stderr
+
+
+# records of a bank
+
+def test_bank_record_known_answers():
+    print("four columns, column 2 beyond the offset limit and column 3 beyond the gain limit")
+    bank = tester.read_bank_record(CASES / "bank_good.txt")
+    columns = bank["columns"]
+    assert list(columns) == [0, 1, 2, 3]
+    expected = {0: (4.0, 2.0, 0.5), 1: (3.98, -4.0, -4.0 / 3.98), 2: (4.038, 11.0, 11.0 / 4.038),
+                3: (4.05, -1.0, -1.0 / 4.05)}
+    for number, (gain, offset_out, offset_in) in expected.items():
+        assert columns[number]["gain_test"] == pytest.approx(gain, abs=1e-9)
+        assert columns[number]["offset_out_mv"] == pytest.approx(offset_out, abs=1e-9)
+        assert columns[number]["offset_in_mv"] == pytest.approx(offset_in, abs=1e-9)
+    assert [columns[number]["passed"] for number in columns] == [True, True, False, False]
+    assert columns[2]["failures"] == ["offset_in_mv beyond 2.5 mV"]
+    assert columns[3]["failures"] == ["gain_test outside 3.96 to 4.04"]
+    assert bank["failed"] == [2, 3]
+
+    # gains 4, 3.98, 4.038, 4.05: mean 4.017, squared deviations sum to 0.003188
+    spread = bank["spread"]
+    assert spread["columns"] == 4
+    assert spread["gain_mean"] == pytest.approx(4.017, abs=1e-12)
+    assert spread["gain_sigma_over_mean"] == pytest.approx((0.003188 / 3) ** 0.5 / 4.017, rel=1e-6)
+    assert spread["offset_in_mean_mv"] == pytest.approx(0.4930455, abs=1e-6)
+    assert spread["offset_in_sigma_mv"] == pytest.approx(1.609296, abs=1e-5)
+    assert (spread["gain_worst"], spread["gain_worst_column"]) == (pytest.approx(4.05), 3)
+    assert (spread["offset_in_worst_mv"], spread["offset_in_worst_column"]) == (pytest.approx(11.0 / 4.038), 2)
+    assert spread["columns_failed"] == 2
+
+
+def test_bank_record_in_another_order():
+    print("the same bank with its columns reordered and column 1's rows averaged")
+    good = tester.read_bank_record(CASES / "bank_good.txt")
+    reordered = tester.read_bank_record(CASES / "bank_reordered.txt")
+    assert list(reordered["columns"]) == [0, 1, 2, 3]
+    assert reordered["failed"] == good["failed"]
+    for name, value in good["spread"].items():
+        assert reordered["spread"][name] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, offset_column, gain_column", [("bank_two.txt", 4, 9),
+                                                              ("bank_two_swapped.txt", 9, 4)])
+def test_bank_worst_columns_in_both_orders(case, offset_column, gain_column):
+    print(f"{case}: the worst offset lies in column {offset_column}, the worst gain in column {gain_column}")
+    spread = tester.read_bank_record(CASES / case)["spread"]
+    assert (spread["offset_in_worst_mv"], spread["offset_in_worst_column"]) == (pytest.approx(2.0), offset_column)
+    assert (spread["gain_worst"], spread["gain_worst_column"]) == (pytest.approx(3.98), gain_column)
+
+    # two values a and b have a sample standard deviation of |a - b| / sqrt(2)
+    assert spread["gain_sigma_over_mean"] == pytest.approx(0.02 / 2 ** 0.5 / 3.99, rel=1e-6)
+    assert spread["offset_in_sigma_mv"] == pytest.approx((2.0 + 2.0 / 3.98) / 2 ** 0.5, rel=1e-6)
+    assert spread["offset_in_mean_mv"] > 0
+
+
+@pytest.mark.parametrize("case, message", [("bank_missing_field.txt", r"column 1 \(line 8\): missing field step_v"),
+                                           ("bank_repeated.txt", r"line 11: column 1 is given twice \(first at line 5\)"),
+                                           ("bank_garbled.txt", "line 10: step_v is not a number"),
+                                           ("bank_column_garbled.txt", "line 8: not 'column N'"),
+                                           ("bank_outside.txt", "line 5: zero_v lies outside any column block"),
+                                           ("bank_empty_column.txt", r"column 5 \(line 8\) has no samples"),
+                                           ("bank_single.txt", "two columns or more")])
+def test_bad_bank_records(case, message):
+    print(f"{case} gives an error")
+    with pytest.raises(tester.RecordError, match=message):
+        tester.read_bank_record(CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vref_v = 1.2\nvta_v = 1.5\ncolumn 1\nvtb_v = 1.25\nzero_v = 1.2\nstep_v = 2.2\n", "line 4: vtb_v lies in a column block"),
+    ("vref_v = 1.2\nvta_v = 1.25\nvtb_v = 1.5\ncolumn 1\nzero_v = 1.2\nstep_v = 0.2\ncolumn 2\nzero_v = 1.2\nstep_v = 0.2\n",
+     "column 1: .*wrong order"),
+    ("vref_v = 1.2\nvta_v = 1.5\nvtb_v = 1.25\ncolumn 1\nzero_v = 1.2\nstep_v = 2.2\ncolumn 2\nzero_v = 1.2\nstep_v = 1.2\n",
+     "column 2: .*step is zero"),
+    ("vref_v = 1.2\nvtb_v = 1.25\ncolumn 1\nzero_v = 1.2\nstep_v = 2.2\ncolumn 2\nzero_v = 1.2\nstep_v = 2.2\n",
+     "missing field vta_v")])
+def test_bad_bank_lines(text, message):
+    with pytest.raises(tester.RecordError, match=message):
+        tester.bank_figures(*tester.parse_bank_record(text))
+
+
+def test_single_channel_record_is_not_a_bank():
+    assert not tester.is_bank_record((CASES / "good.txt").read_text())
+    assert tester.is_bank_record((CASES / "bank_good.txt").read_text())
+    with pytest.raises(tester.RecordError, match="not 'name = value'"):
+        tester.read_record(CASES / "bank_good.txt")
+
+
+def test_command_prints_a_bank():
+    print("python3 -m homogain.tester on a bank record with two failing columns")
+    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / "bank_good.txt")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == tester.EXIT_FAILED_COLUMNS
+    lines = done.stdout.splitlines()
+    assert lines[0] == "column 0: gain_test = 4, offset_out_mv = 2, offset_in_mv = 0.5, pass"
+    assert lines[3] == ("column 3: gain_test = 4.05, offset_out_mv = -1, offset_in_mv = -0.2469136,"
+                        " fail (gain_test outside 3.96 to 4.04)")
+    assert "columns = 4" in lines
+    assert "columns_failed = 2" in lines
+    assert "offset_in_worst_column = 2" in lines
+
+
+def test_command_passes_a_good_bank():
+    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / "bank_two.txt")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "columns_failed = 0" in done.stdout.splitlines()
+
+
+@pytest.mark.parametrize("case", ["bank_missing_field.txt", "bank_repeated.txt", "bank_garbled.txt",
+                                  "bank_outside.txt", "bank_empty_column.txt"])
+def test_command_fails_a_bad_bank_without_figures(case):
+    print(f"python3 -m homogain.tester on {case}")
+    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / case)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "homogain.tester" in done.stderr
+
+
+@pytest.mark.parametrize("gain, offset, failures", [(3.96, 2.5, 0), (4.04, -2.5, 0), (3.9599, 0.0, 1),
+                                                    (4.0401, 0.0, 1), (4.0, -2.5001, 1), (4.0, 2.5001, 1),
+                                                    (2.0, 5.0, 2)])
+def test_column_limits(gain, offset, failures):
+    print(f"gain {gain}, input-referred offset {offset} mV: {failures} failures")
+    assert len(tester.column_verdict({"gain_test": gain, "offset_in_mv": offset})) == failures

@@ -27,6 +27,14 @@ deck = "benches/ramp.sp"
 name = "noise"
 deck = "benches/noise.sp"
 
+[[bench]]
+name = "column_match"
+deck = "benches/column_match.sp"
+
+[[bench]]
+name = "bank_step"
+deck = "benches/bank_step.sp"
+
 [[spec]]
 name = "offset_after_cds"
 figure = "offset.offset_after_abs_uv"
@@ -36,3 +44,29 @@ corners = ["tt"]
 reason = "reported from a mismatch run at typical"
 unit = "uV"
 about = "offset after CDS"
+
+# Column bank
+[[spec]]
+name = "column_gain_match"
+figure = "column_match.gain"
+max = 0.001
+samples = 30
+statistic = "sigma/mean"
+corners = ["tt"]
+reason = "a spread over mismatch samples at typical"
+about = "column-to-column gain spread"
+
+[[spec]]
+name = "bank_current_match"
+figure = "bank_step.current_match_pct"
+max = 2
+at = {temp = [85]}
+unit = "%"
+about = "bias current of the first against the last column"
+
+[[spec]]
+name = "bank_startup"
+figure = "bank_startup.t_start_us"
+max = 20
+unit = "us"
+about = "bank start-up after the supply ramp"

@@ -9,7 +9,7 @@ LAYOUT_CELLS := ota_branch booster_n booster_p
 GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/cds_sequencer/base/6_final.gds
 
-.PHONY: all rtl rtl-test logic layout rules margins crossings layout-png flow flow-png test ramp model-records signoff datasheet clean
+.PHONY: all rtl rtl-test logic layout rules margins crossings layout-png flow flow-png test ramp model-records bank-records signoff datasheet clean
 
 all: rtl layout
 
@@ -91,12 +91,21 @@ model-records: rtl layout
 	signoff sim signoff/homogain.toml noise --corner tt
 	$(PYTHON) -m homogain.records $(MODEL_GAIN_RUN)/model_gain/tt/model_parameters.json $(NOISE_RUN)/values.csv
 
+# flat-field profile of a row of 1,000 columns on the model, outside CI; a missed record still writes its report
+BANK_RUN := $(BUILD)/signoff/homogain.sim.column_match+column_offset
+bank-records: rtl layout
+	signoff sim signoff/homogain.toml model_gain --corner tt
+	# a missed spread still gives its samples, which the record reads and checks itself
+	-signoff sim signoff/homogain.toml column_match column_offset --corner tt --samples 30
+	$(PYTHON) -m homogain.bank_records $(MODEL_GAIN_RUN)/model_gain/tt/model_parameters.json $(BANK_RUN)
+
 # every check of both sign-off configurations
 signoff: rtl layout
 	signoff run signoff/ota.toml
 	signoff run signoff/homogain.toml
 
-# the datasheet and its plots from the last runs of both configurations, with the OTA gain sweep
+# the datasheet's generated fragments (doc/datasheet/) and its plots from the last runs of both
+# configurations, with the OTA gain sweep; doc/datasheet.rst itself is written by hand
 datasheet: layout
 	signoff sim benches/datasheet.toml ota_sweep
 	$(PYTHON) -m homogain.datasheet

@@ -3,6 +3,9 @@
 import os
 import sys
 
+from homogain.bank import measure_bank_dc, measure_bank_startup, measure_bank_step, measure_bank_test
+from homogain.bank_noise import ESTIMATE_NOTE as BANK_NOISE_NOTE, measure_bank_noise
+from homogain.column_offset import measure_column_offset
 from homogain.noise import ESTIMATE_NOTE, measure_noise
 from homogain.offset import measure_offset
 from homogain.ramp import measure_ramp
@@ -12,7 +15,9 @@ from homogain.startup import NoStart, measure_startup
 from homogain.table import MeasurementError
 from homogain.testmode import measure_testmode
 
-BENCHES = ("ramp", "settle", "loop", "boost_loops", "boost_loops_cds", "noise", "startup", "testmode", "offset")
+BENCHES = ("ramp", "settle", "loop", "boost_loops", "boost_loops_cds", "noise", "startup", "testmode", "offset",
+           "column_offset", "bank_step", "bank_dc",
+           "bank_startup", "bank_test", "bank_noise")
 USAGE = "usage: python3 -m homogain.post " + "|".join(BENCHES)
 
 
@@ -30,10 +35,15 @@ def run(bench, run_dir):
     """Return the figures of a bench and the plain lines to print after them."""
     if bench == "noise":
         return measure_noise(run_dir, _temperature()), [ESTIMATE_NOTE]
+    if bench == "bank_noise":
+        return measure_bank_noise(run_dir, _temperature()), [BANK_NOISE_NOTE]
     measures = {"ramp": measure_ramp, "settle": measure_settle, "loop": measure_loop,
                 "boost_loops": measure_boost_loops,
                 "boost_loops_cds": measure_boost_loops_cds, "startup": measure_startup,
-                "testmode": measure_testmode, "offset": measure_offset}
+                "testmode": measure_testmode, "offset": measure_offset,
+                "column_offset": measure_column_offset, "bank_step": measure_bank_step,
+                "bank_dc": measure_bank_dc, "bank_startup": measure_bank_startup,
+                "bank_test": measure_bank_test}
     return measures[bench](run_dir), []
 
 

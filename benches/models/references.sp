@@ -19,3 +19,12 @@ xrsrc raw out avss rsil w=1u l=5.86u
 vstep raw avss pwl(0 0 {tstep} 0 {tstep+1n} {vhigh})
 xrsrc raw out avss rsil w=1u l=5.86u
 .ends bench_step
+
+* Tester level for the bank
+* A buffered level on the tester board reaches the row through about 10 ohm
+* of output resistance and bond wire. The row's own decoupling is part of the
+* bank. In a transient the level rises with the supplies.
+.subckt tester_level out avss level=1.2 tramp=100n
+vlevel raw avss dc {level} pwl(0 0 {tramp} {level})
+xrsrc raw out avss rsil w=5u l=5.86u
+.ends tester_level

@@ -1,0 +1,56 @@
+* Closed-loop gain of one bank column
+
+.include spice/homogain_column.sp
+.include spice/bank_bias.sp
+.include benches/models/pixel.sp
+.include benches/models/next_stage.sp
+.include benches/models/references.sp
+.include benches/models/held_channel.sp
+
+* bank bias with one group on its first line
+* The other 15 lines end in one diode of the group's size, so the core and
+* its cascodes carry the whole bank's load. The 0 V source reads their current.
+xbank avdd 0 line1 other other other other other other other other other other other other other
++ other other bank_bias
+xgroup avdd 0 vref line1 vbn vbp vcn vcp vrn vrp group_bias
+vother other other_diode dc 0
+xother_groups other_diode other_diode 0 0 sg13_hv_nmos w=22u l=2u ng=2 m=15
+
+* column in its amplify phase
+xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vbn vbp vcn vcp vrn vrp
++ homogain_column
+xnext vout 0 next_stage
+
+* operating point of the open summing node
+* The 1 Gohm noiseless bench resistor of the loop testbench holds VOUT at
+* VREF plus the offset in DC and opens above 1 kHz.
+rdc vout sn 1e9 noisy=0
+
+.control
+set numdgt=9
+
+* operating point
+op
+let vout_op = v(vout)
+let vref_op = v(vref)
+let line_current = i(vother)/15
+echo "vout_op = $&vout_op"
+echo "vref_op = $&vref_op"
+echo "line_current_a = $&line_current"
+
+* gain from the column at 100 kHz
+* A column whose output sits off VREF is not in its amplify phase, so no
+* gain is printed and the row finds no figure.
+let vout_error = abs(vout_op - vref_op)
+if vout_error < 0.05
+  alter vfd acmag=1
+  ac lin 1 100k 100k
+  let gain = mag(v(vout)/v(col))
+  print gain
+else
+  echo "column_match: VOUT is $&vout_error V off VREF at the operating point, no gain printed"
+end
+
+shell python3 $ROOT/homogain/cpu_time.py
+.endc
+.end

@@ -1,0 +1,121 @@
+"""Row noise of the bank, an estimate from .noise
+
+Row noise is every noise source outside a column's own devices (the column,
+its pixel and its next stage): the bias generator, the groups' regenerators,
+the lines and rails, the tester's levels, and the other columns through the
+nodes they share. It is referred to the input as the channel's noise
+estimate is: the reset phase through the charge that SN keeps, the amplify
+phase through what the next stage holds, divided by the channel's gain.
+"""
+
+import math
+from pathlib import Path
+
+from homogain.noise import BOLTZMANN, CHANNEL_GAIN, read_parts
+from homogain.table import MeasurementError, read_scalars
+
+# The far column sits at the end of every shared line.
+COLUMNS = ("far",)
+SCALARS = [f"{name}_{column}{unit}" for column in COLUMNS
+           for name, unit in (("noise_reset", "_v"), ("noise_signal", "_v"), ("cs", "_f"), ("cp", "_f"),
+                              ("cl", "_f"), ("vref_gain", ""))]
+
+# The gain from VREF to VOUT in the amplify phase is 1 + (Cs + Cp)/Cf, about
+# 5.3. Outside this window the OTA does not hold its loop at the operating
+# point, and the .noise there is not valid.
+VREF_GAIN_WINDOW = (4.8, 6.0)
+ESTIMATE_NOTE = ("row noise is an estimate from .noise at the held reset and amplify operating points,"
+                 " not a periodic noise analysis of the clocked bank; the column's own estimate adds kT/C")
+
+# shared sources by instance path, for the contributor figures
+SHARED_GROUPS = (("xbank.xbias.", "bias"), ("xbank.xgb", "group_bias"), ("xrvref.", "vref_level"))
+
+
+def own_prefixes(column):
+    """Return the instance prefixes of a column's own devices."""
+    return (f"xbank.x{column}.", f"xbank.xpix_{column}.", f"xbank.xnext_{column}.")
+
+
+def split_parts(parts, column):
+    """Return (own, shared) noise parts of a column's reading."""
+    own, shared = {}, {}
+    for instance, value in parts.items():
+        target = own if instance.startswith(own_prefixes(column)) else shared
+        target[instance] = value
+    if not own or not shared:
+        raise MeasurementError(f"the {column} column's noise has no {'own' if not own else 'shared'} sources")
+    return own, shared
+
+
+def rms(values):
+    return math.sqrt(sum(value ** 2 for value in values))
+
+
+def shared_groups(shared, scale):
+    """Return the shared parts by group, times scale, in uV."""
+    powers = {group: 0.0 for _, group in SHARED_GROUPS}
+    powers["other"] = 0.0
+    for instance, value in shared.items():
+        group = next((name for prefix, name in SHARED_GROUPS if instance.startswith(prefix)), "other")
+        powers[group] += value ** 2
+    return {group: 1e6 * scale * math.sqrt(power) for group, power in powers.items()}
+
+
+def column_estimate(noise_reset, noise_signal, next_stage, cs, cp, cl, temp_c):
+    """Return the column's input-referred noise estimate in V, as the channel's noise row makes it."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    reset = max(noise_reset, math.sqrt(kt * (cs + cp)) / cs)
+    sample = math.sqrt(max(kt / cl - next_stage ** 2, 0.0)) / CHANNEL_GAIN
+    return math.sqrt(reset ** 2 + (noise_signal / CHANNEL_GAIN) ** 2 + sample ** 2)
+
+
+def bank_noise_figures(values, parts, temp_c):
+    """Return the row noise figures from the scalars and the parts {(phase, column): (total, parts)}."""
+    figures = {}
+    fractions = []
+    for column in COLUMNS:
+        gain = values[f"vref_gain_{column}"]
+        if not VREF_GAIN_WINDOW[0] <= gain <= VREF_GAIN_WINDOW[1]:
+            raise MeasurementError(f"the {column} column's gain from VREF is {gain:.4g}, outside {VREF_GAIN_WINDOW},"
+                                   " so its OTA does not hold its loop and its .noise is not valid")
+        cs, cp, cl = values[f"cs_{column}_f"], values[f"cp_{column}_f"], values[f"cl_{column}_f"]
+        if min(cs, cl) <= 0 or cp < 0:
+            raise MeasurementError(f"the {column} column's cs_f and cl_f must be positive and cp_f not negative")
+        own_reset, shared_reset = split_parts(parts[("reset", column)][1], column)
+        own_signal, shared_signal = split_parts(parts[("signal", column)][1], column)
+
+        # the row's share, referred to the input
+        row_reset = rms(shared_reset.values())
+        row_signal = rms(shared_signal.values()) / CHANNEL_GAIN
+        row = math.sqrt(row_reset ** 2 + row_signal ** 2)
+
+        # the column's own estimate, with kT/C
+        next_stage = rms(value for instance, value in own_signal.items()
+                         if instance.startswith(f"xbank.xnext_{column}."))
+        column_total = column_estimate(values[f"noise_reset_{column}_v"], values[f"noise_signal_{column}_v"],
+                                       next_stage, cs, cp, cl, temp_c)
+        figures[f"row_noise_{column}_uv"] = 1e6 * row
+        figures[f"row_reset_{column}_uv"] = 1e6 * row_reset
+        figures[f"row_signal_{column}_uv"] = 1e6 * row_signal
+        figures[f"column_noise_{column}_uv"] = 1e6 * column_total
+        for group, value in shared_groups(shared_reset, 1.0).items():
+            figures[f"row_reset_{column}_{group}_uv"] = value
+        for group, value in shared_groups(shared_signal, 1.0 / CHANNEL_GAIN).items():
+            figures[f"row_signal_{column}_{group}_uv"] = value
+        fractions.append(row / column_total)
+    figures["row_noise_fraction"] = max(fractions)
+    return figures
+
+
+def measure_bank_noise(run_dir, temp_c):
+    run_dir = Path(run_dir)
+    values = read_scalars(run_dir / "run.log", SCALARS)
+    parts = {}
+    for phase in ("reset", "signal"):
+        for column in COLUMNS:
+            name = f"noise_{phase}_{column}"
+            total, found = read_parts(run_dir / f"{name}_parts.txt")
+            if not math.isclose(values[f"{name}_v"], total, rel_tol=1e-4):
+                raise MeasurementError(f"{name}_v is {values[f'{name}_v']:.6g} V but its parts file has {total:.6g} V")
+            parts[(phase, column)] = (total, found)
+    return bank_noise_figures(values, parts, temp_c)

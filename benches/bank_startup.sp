@@ -36,7 +36,7 @@ vramp_length ramp_length 0 dc {tramp}
 * the slow one, as in the channel's start-up testbench. On the slow ramp the
 * phase drivers' latches flip together when DVDD reaches about 0.55 V, and
 * with longer steps ngspice stops there with a time step too small.
-.tran {tramp > 10u ? 10n : (tramp + 30u)/100} {tramp + 30u}
+.tran {tramp > 10u ? 10n : (tramp + 25u)/100} {tramp + 25u}
 
 .control
 set wr_singlescale

@@ -172,3 +172,68 @@ Model blocks idle at time zero
   values given at declaration raise no event in Icarus, and the output
   target stayed at 0 V. The model evaluates its bottom plate, its target and
   its output law in its own time-step loop (tests/test_model.py).
+
+Bias distribution of the bank
+  A VBN line referred to the bank bias's own AVSS would set every far
+  column's tail against a ground that sits up to about 90 mV higher (40 um
+  TopMetal2 rails at their maximum sheet resistance, 85 C), which costs the
+  far columns a large share of their current. The bank bias therefore sends
+  one cascoded current of 22 uA to each group of 32 columns, and each group
+  regenerates VBN, VBP, VCN, VCP, VRN and VRP on its own rails, which tap the
+  row's rails at one point in the group's middle. The far column then draws
+  within 0.5 % of the near one at every corner (bank_step). Lines referred to
+  a sense of the local rail were not chosen, because a sense amplifier per
+  group would add an offset and a loop of its own to every bias line.
+
+Slow start of the group lines
+  With 5.5 uA lines, as in the channel's bias, a group's bias lines took
+  about 4 us to charge their 5 to 20 pF, and the bank's first rows ran on a
+  bias still moving (development deck at tt). The lines carry 22 uA and the
+  group regenerators run at four times the channel's bias currents, so the
+  far column's current is within 5 % of its final value about 1 us after a
+  fast supply ramp (bank_startup, tt).
+
+Group current set by drain voltage
+  The first bank bias copied its core current from the NMOS diode to the
+  16 outputs. The outputs' drains sit at the groups' VBN diodes, hundreds of
+  millivolts from the copy's own drain, and the column current came out at
+  81.6 uA instead of about 66 uA (development deck at tt). The outputs are
+  now PMOS mirrors, each with a cascode whose low-voltage bias is set by a
+  replica, so each line's current follows the core.
+
+Far column's offset moved by rail bounce
+  When S_RST opens in every column at once, the phase drivers' edges draw
+  their charge along the row's rails. Without local decoupling the far
+  rails bounced by about 0.2 V, the far S_RST opened on a narrowed gate
+  swing, and the far column's offset after CDS moved 3.4 mV from the near
+  one's (bank_step at tt, development run). A 10 pF thick-oxide MOS
+  capacitor under each column brought it to 0.45 mV at tt but left 0.76 mV
+  at fast, and 20 pF left 0.60 mV there, because the MOS capacitor loses
+  about half its value to gate resistance at the edges' frequencies. The
+  1 um phase lines also let the far S_RST open 6 ns after the near one, in
+  the middle of the bounce. Each column now carries a 10 pF MIM capacitor
+  across its rails and the phase lines are 4 um wide, which gives 0.42 mV
+  at fast in the development run (bank_step at every corner now).
+
+Step bench too slow with the co-simulated sequencer
+  The first bank_step ran the co-simulated sequencer with its 20 MHz clock,
+  which costs a breakpoint on every edge, and took 921 CPU s at tt. The bank
+  benches now drive the phase lines from bench sources in the sequencer's
+  own timing through the same kit buffers, and take 20 ns output steps, so
+  bank_step takes about 200 CPU s at tt. The sequencer's order and timing
+  stay checked by its own testbench and the logic bench.
+
+Operating point of the full bank
+  ngspice's Newton iteration, gmin stepping and source stepping all fail on
+  the bank with its lumped points, in both phases, also with every node set
+  from a settled transient (.nodeset), and the failure follows the two
+  middle lumped points whatever their size above one column. The noise
+  testbench therefore takes each operating point from ngspice's transient
+  operating point (optran), which holds every source at its value at time
+  zero. Started with the row's decoupling uncharged, that transient stopped
+  at the tester's VREF resistor, so each bench supply now rises through
+  3 mohm into 100 uF. With S_RST open from the start, nothing set the
+  charge that each summing node keeps, and VOUT ended near 0.67 V, so
+  noiseless bench paths join VOUT to SN for the first 3 us. An ideal switch
+  stopped the transient where it opened, so the paths are smooth
+  conductances, below 1e-14 S when the transient ends (bank_noise).

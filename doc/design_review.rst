@@ -9,8 +9,9 @@ is listed in signoff/pending until the part that it needs is built. No limit
 was eased to close a finding. R1 to R9 come from the first round, S1 and S2
 from the second, R10, R11, T1 and T2 from the reading of the landed
 channel and of the plan for the drawn OTA, and T3 to T5 from the reading of
-the plan for the model and its logic bench. The crossing runs
-(doc/crossings.rst) found no further case.
+the plan for the model and its logic bench. B2 to B5 come from the reading
+of the plan for the column bank. The crossing runs (doc/crossings.rst) found
+no further case.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,51 @@ the plan for the model and its logic bench. The crossing runs
        timing and break-before-make, and shorter rows are compared with the
        model's own settling law.
      - logic (rows at lengths 0, 1, 24 and 255)
+   * - B2
+     - The bank benches as first planned break the CI aim. One channel's
+       transient costs about 10 CPU s per simulated microsecond and each
+       column adds about as much, so a 14 us step bench of 16 columns is 30
+       to 37 CPU minutes at one corner.
+     - costs CI time
+     - The match rows come from short benches of one column over 30
+       fixed-seed samples with a statistic. bank_step carries three explicit
+       columns and two rows of 32 clocks from bench phase sources, the test
+       rows of the bank run at tt, and every bank bench prints its CPU time.
+     - column_match, column_offset, bank_step, bank_test; the CPU times in
+       README.md, CI time
+   * - B3
+     - Match rows judged sample by sample fail more often than they pass. A
+       sigma over 8 columns in one sample, with a true 0.087 % against the
+       0.1 % bar, exceeds it with a chance of about 0.24, and the near and
+       far columns' offsets differ by rail drops at S_RST, which a pooled
+       spread would mix in.
+     - risks both match rows
+     - Gain match is sigma over mean of one column's AC gain over 30
+       fixed-seed samples, offset is the sigma of 30 short zero rows, and
+       the near-far offset difference is a row of its own.
+     - column_match, column_offset, bank_step (bank_offset_match)
+   * - B4
+     - The bank netlist misreads its rails and currents. ngspice multiplies
+       the MOS and resistors inside an m-copy of the project's own
+       subcircuit but not the kit's capacitors in it, the worst rail drop
+       comes hot with the metal at its maximum, and extraction renames the
+       tail device.
+     - misreads a figure
+     - The lumped columns (benches/models/lumped_columns.sp, written by
+       make_lumped.py) carry m on every kit device. Each bank bench prints
+       the current fed into the row and refuses fewer than 512 columns'
+       worth, and bank_test also counts the Cs that the VTB source charges.
+       The ladders carry the metal's maximum sheet resistance and its
+       temperature coefficient at every corner, and currents are read at
+       each explicit column's supply taps.
+     - bank_step, bank_dc, bank_test (row_columns, row_cs_columns)
+   * - B5
+     - The shared VREF keeps the single channel's 1 kohm and 10 pF source,
+       and the row noise leaves it out. VREF reaches the input 1.6 times,
+       and every column's step kicks it.
+     - misreads row noise and test match, costs settling
+     - The bank benches drive VREF, VTA and VTB through 10 ohm, and the bank
+       carries 1.05 nF on VREF and 264 pF on each test level. Row noise
+       counts the VREF source and its decoupling. The bank has no test-level
+       buffer, so no buffer offset enters the test step.
+     - bank_noise, bank_step, bank_test

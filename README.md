@@ -7,7 +7,9 @@ booster amplifiers. A beta-multiplier with an rsil resistor and a start-up circu
 biases the channel, four phase drivers turn the sequencer's 1.2 V phases into
 3.3 V transmission-gate drives, and a test-injection mode lets a production
 tester measure gain and offset without light. The analog channel uses sg13_hv
-devices only and runs from 3.0 to 3.6 V over -20 to 85 C.
+devices only and runs from 3.0 to 3.6 V over -20 to 85 C. The channel is one
+column of a bank of 512 columns at a 20 um pitch, which shares one bias
+generator and the reference and test levels along the row.
 
 ```
  pixel (SF + column RC) ── COL ── S_COL ──┐
@@ -17,6 +19,9 @@ devices only and runs from 3.0 to 3.6 V over -20 to 85 C.
                                    booster_n on the NMOS cascode, booster_p on the PMOS cascode
  bias: beta-multiplier, rsil, start-up ──> VBN VBP VCN VCP VRN VRP
  CLK ──> cds_sequencer ──> PH_RST PH_COL PH_TA PH_TB ──> phase_driver x4 ──> switch gates
+
+ bank: bank_bias ── 16 group currents ──> group_bias ──> 32 x homogain_column, 16 groups
+       AVDD, AVSS, DVDD, VREF, VTA, VTB and the four phase lines run along the 10.24 mm row
 ```
 
 In the reset phase S_RST closes, so the OTA sits in unity feedback while Cs
@@ -33,7 +38,10 @@ extracted with its wiring capacitance and simulated in place of its schematic.
 The bias, the CDS stage and the phase drivers are simulated from their
 schematics with estimated wire loads. The figures below are from one run of
 `make signoff` (`signoff run signoff/ota.toml`, then `signoff run
-signoff/homogain.toml`), both of which ended in SIGNOFF PASS. Each is the worst
+signoff/homogain.toml`). The first ended in SIGNOFF PASS, and the second in
+SIGNOFF OPEN, because one row of the column bank (the column offset spread,
+below) is unmet and stands in `signoff/pending`. Every row of the channel is
+met. Each is the worst
 value over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff,
 3.6 V, 85 C), at both temperature ends where the row asks for them. The locked
 gain rows at the ends of the range are judged over 10 fixed-seed mismatch
@@ -102,7 +110,52 @@ leaves it out.
 Records too long for CI run on the model with `make model-records`, whose
 results are in doc/model_records.rst (a 1,001-level linearity sweep and 1,000
 seeded rows of noise and offset, both met). The datasheet, doc/datasheet.rst,
-is generated with its plots by `make datasheet` from the same runs.
+is written by hand around tables and plots that `make datasheet` generates from
+the same runs.
+
+### Column bank
+
+The bank is 512 columns at a 20 um pitch in 16 groups of 32. The bank bias at
+the near end sends one cascoded 22 uA current to each group, and each group
+regenerates its bias lines on its own rails, so the rails' drop of up to about
+0.1 V at the far end moves the bias with the columns (doc/design_notes.rst,
+Bias distribution of the bank). Each column carries 10 pF of MIM decoupling
+across its rails. The bank's testbenches hold three explicit columns (near, far
+and a far dark column) and the other 509 lumped at four points, with the rails
+and lines as ladders of the metal's maximum sheet resistance and its
+temperature coefficient, and VREF, VTA and VTB from 10 ohm tester sources with
+the row's own decoupling (1.05 nF on VREF, 264 pF on each test level). The
+figures are from the same run of `make signoff`, worst over the corners that
+each row names (every corner unless the table says otherwise).
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| column gain match, sigma/mean of 30 samples | 0.1 % at most | 0.081 % | tt |
+| column offset after CDS, sigma of 30 samples, input-referred | 0.5 mV at most | 576 uV (unmet, open) | tt |
+| far column's supply current against the near one's, step row | 2 % at most | 0.53 % | fast |
+| the same, bank held in reset (the planted fault's bench) | 2 % at most | 0.42 % | tt |
+| far column's offset after CDS against the near one's | 0.5 mV at most | 415 uV | fast |
+| 0.1 % settling of a 1 V step, every column stepping | 1000 ns at most | 303 ns | slow |
+| crosstalk onto the dark column, at the output | 0.3 mV at most | 10.8 uV | slow |
+| power per column with its share of the biases | 500 uW at most | 235 uW | tt |
+| row noise over the column's noise estimate, far column | 0.1 at most | 0.045 | fast 85 C |
+| test-mode gain against normal gain, worst explicit column | 0.5 % at most | 0.0035 % | tt |
+| far column's current within 5 % after a 100 ns supply ramp | 20 us at most | 1.32 us | slow 100 ns ramp |
+| the same after a 100 us supply ramp | 20 us at most | 0.00 us | tt 100 us ramp |
+
+The column offset spread is the OTA's own offset, carried once to the output and
+divided by the gain: over the 30 samples it follows the offset before CDS with a
+correlation of 0.999, and that spread (2.9 mV) would have to fall below 2.5 mV,
+which needs a larger input pair and mirror in the drawn OTA cells. The row stays
+open with its attempts in `signoff/pending`. The row noise runs at fast and 85 C
+only, where a run of every corner gave its largest figure, and the 100 us start-
+up ramp at tt only, both to save CPU time toward the bank's aim of 40 CPU
+minutes (see CI time). The planted fault of the bank, the far group's
+regenerator referred to the bank bias's ground, fails the held bank's current
+match (36.4 %). `make bank-records` runs a row of 1,000 columns on the model
+with the measured spreads and writes doc/bank_records.rst and the profile below.
+
+![Flat-field profile of 1,000 columns on the model](doc/bank_profile.png)
 
 ![OTA cells: ota_branch, booster_n and booster_p](doc/ota_layout.png)
 
@@ -140,27 +193,34 @@ layout, runs the tests and then `signoff run` on each configuration in
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slacks |
 | `make flow-png` | redraws doc/sequencer_layout.png from the routed GDS |
 | `make model-records` | runs the model's long records at tt and rewrites doc/model_records.rst and its plots |
-| `make datasheet` | rewrites doc/datasheet.rst and its plots from the last `make signoff` |
-| `python3 -m homogain.tester RECORD` | prints gain and offset from a tester's record of test-zero and test-step rows (format in doc/datasheet.rst, Production test) |
+| `make bank-records` | runs column_match and column_offset over 30 samples at tt, then a row of 1,000 columns on the model, and rewrites doc/bank_records.rst and doc/bank_profile.png |
+| `make datasheet` | rewrites the generated tables in doc/datasheet/ and the datasheet's plots from the last `make signoff`; doc/datasheet.rst itself is written by hand |
+| `python3 -m homogain.tester RECORD` | prints gain and offset from a tester's record of test-zero and test-step rows, of one channel or of several columns of a bank (format in doc/datasheet.rst, Production test) |
+| `python3 benches/models/make_lumped.py` | rewrites benches/models/lumped_columns.sp, the bank's lumped columns, after a change to the blocks that it copies |
 
 ## CI time
 
-Every bench prints the CPU time of its simulations (cpu_s). In the run above,
-the channel's benches took 129 CPU minutes at every corner together: settle 29,
-ramp 28, model 27 (its ramp is most of it), testmode 16, offset 13, ota_gain 4,
-start-up 3, the flow 2.5, power 2.4, the booster loops 2.3, model_gain 1.3 and
-the loop, noise and logic benches about 2 between them. The planted faults
-reran their short benches in 61 s of wall time. Both configurations took 20.4
-minutes of wall time on 8 cores, and `.ci/run` from a fresh clone, with its
-installs, build and tests, took 24.7 minutes of its 30.
+Every bench prints the CPU time of its simulations (cpu_s). In the run above the
+benches took 130.8 CPU minutes at every corner together. The channel's: model
+30.5 (its ramp is most of it), settle 17.2, ramp 16.0, testmode 7.6, offset 6.6,
+ota_gain 2.3, start-up 1.8, the flow 1.5, model_gain 1.5, power 1.2, the booster
+loops 1.3, and the loop, noise and logic benches 1.2 between them, 88.7 CPU
+minutes in all. The bank's took 42.1 CPU minutes, 2.1 over the issue's aim of
+40: bank_step 14.0 (three corners), bank_startup 12.5 (the 100 ns ramp at three
+corners and the 100 us ramp at tt), bank_test 5.2 (tt), bank_noise 5.2 (fast, 85
+C), column_offset 2.5 and column_match 1.5 (30 samples each) and bank_dc 1.2
+(tt). The planted faults reran their short benches in 82 s of wall time. Both
+configurations took 19.2 minutes of wall time on 8 cores, and `.ci/run` from a
+fresh clone, with its installs, build and tests, took {WALL_CI} minutes of its
+30.
 
 ## Tools
 
 The project needs ngspice (45, with XSPICE and its Icarus co-simulation
 library), Icarus Verilog, KLayout (the program, and the klayout module of
 Python 3), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys,
-Python 3 with numpy and pytest (and matplotlib for `make datasheet` and `make
-model-records`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
+Python 3 with numpy and pytest (and matplotlib for `make datasheet`, `make
+model-records` and `make bank-records`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
 `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -169,13 +229,13 @@ list.
 
 | folder | contents |
 |---|---|
-| spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp |
-| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bench models (pixel, next stage, reference levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
+| spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp; for the bank, homogain_column.sp (one column without a bias generator), bank_bias.sp (bank_bias and the group regenerator group_bias) and homogain_bank.sp (the bank of the testbenches, with its rail and line ladders) |
+| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bank held for its noise testbench in benches/bank_noise/, the bench models (pixel, next stage, reference and tester levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs, the bank's fixtures and row phases, and the generated lumped columns) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
 | layout/ | the drawing script of the three OTA cells (draw_ota.py, one module a cell, primitives.py), the project's own rule measurement rule_check.py and the picture script plot_cells.py |
-| homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset), the model benches and records, the tester procedure and the datasheet generator |
+| homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset, the bank's figures and row noise), the model benches and records, the bank records, the tester procedure and the datasheet generator |
 | model/ | the channel's real-number model |
 | rtl/, tb/ | the sequencer, its testbench, the logic bench around the model, the model's replay bench and the shim that ngspice's d_cosim runs |
 | flow/ | the sequencer's OpenROAD configuration, constraints, flow script and picture script |
 | signoff/ | the sign-off configurations (homogain.toml for the channel, ota.toml for the drawn OTA), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the datasheet, the model records, the design review, the design notes, the crossing table and the pictures |
+| doc/ | the datasheet with its generated tables in doc/datasheet/, the model and bank records, the design review, the design notes, the crossing table and the pictures |

@@ -211,7 +211,7 @@ corners and the 100 us ramp at tt), bank_test 5.2 (tt), bank_noise 5.2 (fast, 85
 C), column_offset 2.5 and column_match 1.5 (30 samples each) and bank_dc 1.2
 (tt). The planted faults reran their short benches in 82 s of wall time. Both
 configurations took 19.2 minutes of wall time on 8 cores, and `.ci/run` from a
-fresh clone, with its installs, build and tests, took {WALL_CI} minutes of its
+fresh clone, with its installs, build and tests, took 18.8 minutes of its
 30.
 
 ## Tools

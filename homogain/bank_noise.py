@@ -11,7 +11,7 @@ phase through what the next stage holds, divided by the channel's gain.
 import math
 from pathlib import Path
 
-from homogain.noise import BOLTZMANN, CHANNEL_GAIN, read_parts
+from homogain.noise import CHANNEL_GAIN, estimate_terms, read_parts
 from homogain.table import MeasurementError, read_scalars
 
 # The far column sits at the end of every shared line.
@@ -63,10 +63,8 @@ def shared_groups(shared, scale):
 
 def column_estimate(noise_reset, noise_signal, next_stage, cs, cp, cl, temp_c):
     """Return the column's input-referred noise estimate in V, as the channel's noise row makes it."""
-    kt = BOLTZMANN * (temp_c + 273.15)
-    reset = max(noise_reset, math.sqrt(kt * (cs + cp)) / cs)
-    sample = math.sqrt(max(kt / cl - next_stage ** 2, 0.0)) / CHANNEL_GAIN
-    return math.sqrt(reset ** 2 + (noise_signal / CHANNEL_GAIN) ** 2 + sample ** 2)
+    terms = estimate_terms(noise_reset, noise_signal, cs, cp, cl, temp_c, next_stage)
+    return math.sqrt(terms["reset"] ** 2 + terms["signal"] ** 2 + terms["sample"] ** 2)
 
 
 def bank_noise_figures(values, parts, temp_c):

@@ -101,6 +101,22 @@ def contributors(parts, scale):
     return {group: 1e6 * scale * math.sqrt(power) for group, power in powers.items()}
 
 
+def estimate_terms(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, temp_c, next_stage_v=0.0):
+    """Return the input-referred terms of the estimate in V: reset, signal, sample and switch_floor."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    switch_floor = math.sqrt(kt * (cs_f + cp_f)) / cs_f
+
+    # take the reset sample, not below the switch's kT/C
+    reset = max(noise_reset_v, switch_floor)
+
+    # count the next stage's kT/C once
+    # The .noise at its capacitor holds its switch's thermal noise, which
+    # integrates to about kT/C. Only a shortfall is added.
+    sample_power = max(kt / cl_f - next_stage_v ** 2, 0.0)
+    return {"reset": reset, "signal": noise_signal_v / CHANNEL_GAIN,
+            "sample": math.sqrt(sample_power) / CHANNEL_GAIN, "switch_floor": switch_floor}
+
+
 def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v,
                    cs_f, cp_f, cl_f, vout_op, vref_op, temp_c, next_stage_v=0.0):
     """Return the input-referred noise estimate and its terms, in uV.
@@ -119,17 +135,8 @@ def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_sign
         raise MeasurementError("a noise reading is negative")
     kt = BOLTZMANN * (temp_c + 273.15)
     sense_node = cs_f + cp_f
-    switch_floor = math.sqrt(kt * sense_node) / cs_f
-
-    # take the reset sample, not below the switch's kT/C
-    reset = max(noise_reset_v, switch_floor)
-
-    # count the next stage's kT/C once
-    # The .noise at its capacitor holds its switch's thermal noise, which
-    # integrates to about kT/C. Only a shortfall is added.
-    sample_power = max(kt / cl_f - next_stage_v ** 2, 0.0)
-    signal = noise_signal_v / CHANNEL_GAIN
-    sample = math.sqrt(sample_power) / CHANNEL_GAIN
+    terms = estimate_terms(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, temp_c, next_stage_v)
+    reset, signal, sample, switch_floor = (terms[name] for name in ("reset", "signal", "sample", "switch_floor"))
     total = math.sqrt(reset ** 2 + signal ** 2 + sample ** 2)
 
     # read the node voltages as before, as a bound

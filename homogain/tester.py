@@ -36,6 +36,20 @@ def _number(text, name, line_number):
     return value
 
 
+def _field(line, raw, line_number):
+    """Return the lower-case name and the value text of a 'name = value' line."""
+    match = LINE.match(line)
+    if not match:
+        raise RecordError(f"line {line_number}: not 'name = value': {raw.strip()!r}")
+    return match.group(1).lower(), match.group(2)
+
+
+def _set_level(levels, name, value, line_number):
+    if name in levels:
+        raise RecordError(f"line {line_number}: {name} is given twice")
+    levels[name] = _number(value, name, line_number)
+
+
 def parse_record(text):
     """Return the levels and the sampled outputs of a record.
 
@@ -49,14 +63,9 @@ def parse_record(text):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
-        match = LINE.match(line)
-        if not match:
-            raise RecordError(f"line {line_number}: not 'name = value': {raw.strip()!r}")
-        name, value = match.group(1).lower(), match.group(2)
+        name, value = _field(line, raw, line_number)
         if name in LEVELS:
-            if name in levels:
-                raise RecordError(f"line {line_number}: {name} is given twice")
-            levels[name] = _number(value, name, line_number)
+            _set_level(levels, name, value, line_number)
         elif name in SAMPLES:
             samples[name].append(_number(value, name, line_number))
         else:
@@ -137,17 +146,12 @@ def parse_bank_record(text):
             current = columns[number] = {"line": line_number, **{name: [] for name in SAMPLES}}
             continue
 
-        match = LINE.match(line)
-        if not match:
-            raise RecordError(f"line {line_number}: not 'name = value': {raw.strip()!r}")
-        name, value = match.group(1).lower(), match.group(2)
+        name, value = _field(line, raw, line_number)
         if name in LEVELS:
             if current is not None:
                 raise RecordError(f"line {line_number}: {name} lies in a column block;"
                                   " give the levels once, before the first column line")
-            if name in levels:
-                raise RecordError(f"line {line_number}: {name} is given twice")
-            levels[name] = _number(value, name, line_number)
+            _set_level(levels, name, value, line_number)
         elif name in SAMPLES:
             if current is None:
                 raise RecordError(f"line {line_number}: {name} lies outside any column block")

@@ -70,7 +70,9 @@ def test_command_prints_figures():
     assert done.stdout.splitlines() == ["gain_test = 3.98", "offset_out_mv = -4", "offset_in_mv = -1.005025"]
 
 
-@pytest.mark.parametrize("case", ["garbled.txt", "swapped.txt", "no_such_record.txt"])
+@pytest.mark.parametrize("case", ["garbled.txt", "swapped.txt", "no_such_record.txt", "bank_missing_field.txt",
+                                  "bank_repeated.txt", "bank_garbled.txt", "bank_outside.txt",
+                                  "bank_empty_column.txt"])
 def test_command_fails_without_figures(case):
     print(f"python3 -m homogain.tester on {case}")
     done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / case)], cwd=ROOT,
@@ -186,17 +188,6 @@ def test_command_passes_a_good_bank():
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "columns_failed = 0" in done.stdout.splitlines()
-
-
-@pytest.mark.parametrize("case", ["bank_missing_field.txt", "bank_repeated.txt", "bank_garbled.txt",
-                                  "bank_outside.txt", "bank_empty_column.txt"])
-def test_command_fails_a_bad_bank_without_figures(case):
-    print(f"python3 -m homogain.tester on {case}")
-    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / case)], cwd=ROOT,
-                          capture_output=True, text=True)
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert "homogain.tester" in done.stderr
 
 
 @pytest.mark.parametrize("gain, offset, failures", [(3.96, 2.5, 0), (4.04, -2.5, 0), (3.9599, 0.0, 1),

@@ -212,14 +212,14 @@ columns and not against them.
 
 Each line is a ladder of the metal's maximum sheet resistance with its temperature coefficient
 (SG13G2 Process Specification, section 2.13), so the worst drop comes hot at every corner. A row
-draws 31 to 44 mA.
+draws 31 to 44 mA (row_feed_ma of bank_step at slow and fast, in the runs under Sign-off runs).
 
 You must give the row VREF, VTA and VTB from low-impedance sources. The bank's testbenches drive
 each through 10 ohm, as a buffered tester level and its bond wire would, and the bank carries its
 own decoupling: 1.05 nF on VREF (4 units of 16.5 pF in every group) and 264 pF on each of VTA and
-VTB (one unit in every group). A test row switches about 540 pF of Cs and wiring between VTA and
-VTB, and the bank reads no test level through a buffer of its own, so the test step carries no
-buffer offset.
+VTB (one unit in every group). A test row switches about 540 pF of Cs and wiring between VTA and VTB
+(row_cs_columns of bank_test at tt), and the bank reads no test level through a buffer of its own,
+so the test step carries no buffer offset.
 
 The bank's figures come from testbenches of the bank with three explicit columns (column 1 near the
 bias, column 512 at the far end and column 511, which sees no light, for the crosstalk) and the

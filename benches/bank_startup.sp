@@ -6,6 +6,7 @@
 .include benches/models/pixel.sp
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
+.include benches/models/gain_pins.sp
 
 .param tramp=100n
 
@@ -25,9 +26,10 @@ vph_tb ph_tb 0 dc 0
 vfd fd 0 dc 2.6
 vfd_dark fd_dark 0 dc 2.6
 
-xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb fd fd_dark pixel_supply
+xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 fd fd_dark pixel_supply
 + col_near vout_near sn_near col_dark vout_dark sn_dark col_far vout_far sn_far
 + vout_g1 sn_g1 vout_m1 sn_m1 vout_m2 sn_m2 vout_g16 sn_g16 homogain_bank
+xgain gain1 gain0 0 gain_pins gain=4
 
 * ramp length as a node, for the control block
 vramp_length ramp_length 0 dc {tramp}

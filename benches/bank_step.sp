@@ -7,6 +7,7 @@
 .include benches/models/references.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/models/bank_fixture.sp
+.include benches/models/gain_pins.sp
 
 * row timing
 * Rows of 8 reset and 20 signal clocks at 20 MHz are 32 clocks, which leave

@@ -7,6 +7,7 @@
 .include benches/models/references.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/models/bank_fixture.sp
+.include benches/models/gain_pins.sp
 
 * rows
 * Row 0 is a normal row with no signal and row 1 a normal row in which every

@@ -5,12 +5,14 @@
 .include benches/models/references.sp
 .include spice/homogain_core.sp
 .include benches/models/held_channel.sp
+.include benches/models/gain_pins.sp
 
 * channel with the ota built from its three cells
 * Each booster loop is broken at the booster's output as in boost_loops. The
 * main loop stays closed through Cs, Cf and S_RST.
-xframe avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vbn vbp vcn vcp vrn vrp
+xframe avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn vrp
 + homogain_frame
+xgain gain1 gain0 0 gain_pins gain=4
 xbranch vref sn vout avdd 0 gn2_gate xn2 gp2_gate xp2 vbn vcn vcp ota_branch
 xbn xn2 vrn gn2_booster avdd 0 vbp vbn vcn booster_n
 xbp xp2 vrp gp2_booster avdd 0 vbn vbp vcp booster_p

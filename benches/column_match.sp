@@ -6,6 +6,7 @@
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
 .include benches/models/held_channel.sp
+.include benches/models/gain_pins.sp
 
 * bank bias with one group on its first line
 * The other 15 lines end in one diode of the group's size, so the core and
@@ -17,8 +18,9 @@ vother other other_diode dc 0
 xother_groups other_diode other_diode 0 0 sg13_hv_nmos w=22u l=2u ng=2 m=15
 
 * column in its amplify phase
-xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vbn vbp vcn vcp vrn vrp
+xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn vrp
 + homogain_column
+xgain gain1 gain0 0 gain_pins gain=4
 xnext vout 0 next_stage
 
 * operating point of the open summing node

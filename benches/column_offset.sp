@@ -5,6 +5,7 @@
 .include benches/models/pixel.sp
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
+.include benches/models/gain_pins.sp
 
 * timing
 * The supplies start at their level, but the bench levels rise over their
@@ -44,8 +45,9 @@ xgroup avdd 0 vref line1 vbn vbp vcn vcp vrn vrp group_bias
 xother_groups other other 0 0 sg13_hv_nmos w=22u l=2u ng=2 m=15
 
 * column and next stage
-xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vbn vbp vcn vcp vrn vrp
+xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn vrp
 + homogain_column
+xgain gain1 gain0 0 gain_pins gain=4
 xnext vout 0 next_stage
 
 .tran 1n {tstop}

@@ -5,10 +5,12 @@
 .include benches/models/references.sp
 .include spice/homogain_core.sp
 .include benches/models/held_channel.sp
+.include benches/models/gain_pins.sp
 
 * channel, probe at the OTA output
 * Every feedback path of both phases passes through the OTA's output pin.
-xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vref loop_p homogain_core
+xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vref loop_p homogain_core
+xgain gain1 gain0 0 gain_pins gain=4
 vloop loop_p vout dc 0 ac 1
 iloop 0 loop_p dc 0 ac 0
 xnext vout 0 next_stage

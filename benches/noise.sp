@@ -5,9 +5,11 @@
 .include benches/models/references.sp
 .include spice/homogain_core.sp
 .include benches/models/held_channel.sp
+.include benches/models/gain_pins.sp
 
 * channel, probe at the OTA (+) input for the noise gain
-xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn ota_p vout homogain_core
+xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn ota_p vout homogain_core
+xgain gain1 gain0 0 gain_pins gain=4
 vprobe ota_p vref dc 0 ac 0
 xnext vout 0 next_stage
 
@@ -16,10 +18,16 @@ xnext vout 0 next_stage
 rdc vout sn 1e9 noisy=0
 
 * charge probe of the summing node
-* When S_RST opens, SN keeps the charge Cs (v(sn) - v(bp)) + Cp v(sn). This
-* noiseless probe reads (1 + Cp/Cs) v(sn), so the noise of v(charge, bp) is
-* that charge referred to the input. Its gain is set once Cp is measured.
-echarge charge 0 sn 0 1
+* When S_RST opens, SN keeps the charge Cs (v(sn) - v(bp)) + Cp v(sn) and,
+* on each selected Cf group k, Cf_k (v(sn) - v(cfb_k)), with CFB at VREF.
+* These noiseless probes read (1 + (Cf + Cp)/Cs) v(sn) - sum Cf_k/Cs v(cfb_k),
+* so the noise of v(charge, bp) is that charge referred to the input. Their
+* gains are set once Cp is measured and the selected groups are known.
+echarge charge charge_a sn 0 1
+echarge_a charge_a charge_b xchannel.xframe.xcds.cfb_a 0 0
+echarge_b charge_b charge_c xchannel.xframe.xcds.cfb_b 0 0
+echarge_c charge_c charge_d xchannel.xframe.xcds.cfb_c 0 0
+echarge_d charge_d 0 xchannel.xframe.xcds.cfb_d 0 0
 
 .control
 set numdgt=7
@@ -42,6 +50,27 @@ let cl = @c.xnext.xchold.c1[capacitance]
 set cs_value = $&cs
 set cl_value = $&cl
 
+* selected Cf groups, read from their CFB-to-VOUT enables
+let cf_a = @c.xchannel.xframe.xcds.xcfa1.c1[capacitance]
+let cf_b = @c.xchannel.xframe.xcds.xcfb1.c1[capacitance]
+let cf_c = @c.xchannel.xframe.xcds.xcfc1.c1[capacitance] + @c.xchannel.xframe.xcds.xcfc2.c1[capacitance]
+let cf_d = @c.xchannel.xframe.xcds.xcfd1.c1[capacitance] + @c.xchannel.xframe.xcds.xcfd2.c1[capacitance]
+let cf_d = cf_d + @c.xchannel.xframe.xcds.xcfd3.c1[capacitance] + @c.xchannel.xframe.xcds.xcfd4.c1[capacitance]
+let selected_a = v(xchannel.xframe.xcds.en_a) gt v(avdd)/2
+let selected_b = v(xchannel.xframe.xcds.en_b) gt v(avdd)/2
+let selected_c = v(xchannel.xframe.xcds.en_c) gt v(avdd)/2
+let selected_d = v(xchannel.xframe.xcds.en_d) gt v(avdd)/2
+let cf_a = cf_a*selected_a
+let cf_b = cf_b*selected_b
+let cf_c = cf_c*selected_c
+let cf_d = cf_d*selected_d
+let cf = cf_a + cf_b + cf_c + cf_d
+set cf_a_value = $&cf_a
+set cf_b_value = $&cf_b
+set cf_c_value = $&cf_c
+set cf_d_value = $&cf_d
+set cf_value = $&cf
+
 * parasitic at SN from two closed-loop gains at 100 kHz
 * The gain from COL is Cs/Cf and the noise gain from the (+) input is
 * 1 + (Cs + Cp)/Cf, so their ratio gives (Cs + Cp)/Cs.
@@ -53,9 +82,19 @@ alter vfd acmag=0
 alter vprobe acmag=1
 ac lin 1 100k 100k
 let cp = $cs_value*((mag(v(vout)) - 1)/$gain_col_value - 1)
-let charge_gain = 1 + cp/$cs_value
+let charge_gain = 1 + ($cf_value + cp)/$cs_value
 set charge_gain_value = $&charge_gain
+let cfb_gain_a = -$cf_a_value/$cs_value
+let cfb_gain_b = -$cf_b_value/$cs_value
+let cfb_gain_c = -$cf_c_value/$cs_value
+let cfb_gain_d = -$cf_d_value/$cs_value
+set cfb_gain_a_value = $&cfb_gain_a
+set cfb_gain_b_value = $&cfb_gain_b
+set cfb_gain_c_value = $&cfb_gain_c
+set cfb_gain_d_value = $&cfb_gain_d
+echo "channel_gain = $gain_col_value"
 echo "cs_f = $cs_value"
+echo "cf_f = $cf_value"
 echo "cp_f = $&cp"
 echo "cl_f = $cl_value"
 alter vprobe acmag=0
@@ -75,6 +114,10 @@ echo "noise_signal_node_v = $&noise_signal_node_v"
 alterparam reset_phase=1
 reset
 alter echarge gain = $charge_gain_value
+alter echarge_a gain = $cfb_gain_a_value
+alter echarge_b gain = $cfb_gain_b_value
+alter echarge_c gain = $cfb_gain_c_value
+alter echarge_d gain = $cfb_gain_d_value
 noise v(charge, xchannel.xframe.xcds.bp) vfd dec 20 1k 10g 1
 let noise_reset_v = onoise_total
 echo "noise_reset_v = $&noise_reset_v"

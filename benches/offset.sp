@@ -6,6 +6,7 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
+.include benches/models/gain_pins.sp
 
 * One row after power-up, with the pixel held at its reset level.
 .param t0=1012.5n trow=2.6u

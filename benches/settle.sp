@@ -6,6 +6,7 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
+.include benches/models/gain_pins.sp
 
 * row timing
 * A row of 24 reset and 100 signal clocks is 128 clocks. The first row has no

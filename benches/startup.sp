@@ -4,6 +4,7 @@
 .include benches/models/pixel.sp
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
+.include benches/models/gain_pins.sp
 
 .param tramp=100n
 
@@ -22,7 +23,8 @@ vfd fd 0 dc 2.6
 xpix fd pix col avdd 0 pixel
 
 * reset phase held, S_RST and S_COL closed from the logic rail
-xdut avdd 0 dvdd col vref vta vtb dvdd dvdd 0 0 vout homogain_channel
+xdut avdd 0 dvdd col vref vta vtb dvdd dvdd 0 0 gain1 gain0 vout homogain_channel
+xgain gain1 gain0 0 gain_pins gain=4
 xnext vout 0 next_stage
 
 * help the reference operating point into the healthy state

@@ -6,6 +6,7 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
+.include benches/models/gain_pins.sp
 
 * rows
 * Row 0 has no signal and brings the channel out of power-up. Rows 1 and 2

@@ -44,7 +44,8 @@ x7 dark far avss row_segment rsh={rsh} tc={tc} width={width} length={pitch} cpu=
 * testbench can give their summing nodes a DC path. The testbench includes
 * the kit's standard-cell netlist (the row drivers), the bench pixel and next
 * stage, and benches/models/lumped_columns.sp.
-.subckt homogain_bank avdd avss dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb fd fd_dark pixel_supply
+.subckt homogain_bank avdd avss dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 fd fd_dark
++ pixel_supply
 + col_near vout_near sn_near col_dark vout_dark sn_dark col_far vout_far sn_far
 + vout_g1 sn_g1 vout_m1 sn_m1 vout_m2 sn_m2 vout_g16 sn_g16
 
@@ -154,42 +155,42 @@ xgbm2 avdd_m2 avss_m2 vref_m2 iref_m2 vbnm2 vbpm2 vcnm2 vcpm2 vrnm2 vrpm2 group_
 vnear_avdd avdd_near avdd_cnear dc 0
 vnear_avss avss_cnear avss_near dc 0
 xnear avdd_cnear avss_cnear dvdd_near col_near vref_near vta_near vtb_near rst_near pcol_near
-+ ta_near tb_near vout_near sn_near vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column
++ ta_near tb_near gain1 gain0 vout_near sn_near vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column
 xpix_near fd pix_near col_near pixel_supply avss pixel
 xnext_near vout_near avss next_stage
 
 vdark_avdd avdd_dark avdd_cdark dc 0
 vdark_avss avss_cdark avss_dark dc 0
 xdark avdd_cdark avss_cdark dvdd_dark col_dark vref_dark vta_dark vtb_dark rst_dark pcol_dark
-+ ta_dark tb_dark vout_dark sn_dark vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column
++ ta_dark tb_dark gain1 gain0 vout_dark sn_dark vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column
 xpix_dark fd_dark pix_dark col_dark pixel_supply avss pixel
 xnext_dark vout_dark avss next_stage
 
 vfar_avdd avdd_far avdd_cfar dc 0
 vfar_avss avss_cfar avss_far dc 0
 xfar avdd_cfar avss_cfar dvdd_far col_far vref_far vta_far vtb_far rst_far pcol_far
-+ ta_far tb_far vout_far sn_far vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column
++ ta_far tb_far gain1 gain0 vout_far sn_far vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column
 xpix_far fd pix_far col_far pixel_supply avss pixel
 xnext_far vout_far avss next_stage
 
 * lumped columns
-xg1 avdd_g1 avss_g1 dvdd_g1 col_g1 vref_g1 vta_g1 vtb_g1 rst_g1 pcol_g1 ta_g1 tb_g1 vout_g1 sn_g1
-+ vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column_lumped columns=31
+xg1 avdd_g1 avss_g1 dvdd_g1 col_g1 vref_g1 vta_g1 vtb_g1 rst_g1 pcol_g1 ta_g1 tb_g1 gain1 gain0
++ vout_g1 sn_g1+ vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column_lumped columns=31
 xpix_g1 fd pix_g1 col_g1 pixel_supply avss pixel_lumped columns=31
 xnext_g1 vout_g1 avss next_stage_lumped columns=31
 
-xm1 avdd_m1 avss_m1 dvdd_m1 col_m1 vref_m1 vta_m1 vtb_m1 rst_m1 pcol_m1 ta_m1 tb_m1 vout_m1 sn_m1
-+ vbnm1 vbpm1 vcnm1 vcpm1 vrnm1 vrpm1 homogain_column_lumped columns=224
+xm1 avdd_m1 avss_m1 dvdd_m1 col_m1 vref_m1 vta_m1 vtb_m1 rst_m1 pcol_m1 ta_m1 tb_m1 gain1 gain0
++ vout_m1 sn_m1+ vbnm1 vbpm1 vcnm1 vcpm1 vrnm1 vrpm1 homogain_column_lumped columns=224
 xpix_m1 fd pix_m1 col_m1 pixel_supply avss pixel_lumped columns=224
 xnext_m1 vout_m1 avss next_stage_lumped columns=224
 
-xm2 avdd_m2 avss_m2 dvdd_m2 col_m2 vref_m2 vta_m2 vtb_m2 rst_m2 pcol_m2 ta_m2 tb_m2 vout_m2 sn_m2
-+ vbnm2 vbpm2 vcnm2 vcpm2 vrnm2 vrpm2 homogain_column_lumped columns=224
+xm2 avdd_m2 avss_m2 dvdd_m2 col_m2 vref_m2 vta_m2 vtb_m2 rst_m2 pcol_m2 ta_m2 tb_m2 gain1 gain0
++ vout_m2 sn_m2+ vbnm2 vbpm2 vcnm2 vcpm2 vrnm2 vrpm2 homogain_column_lumped columns=224
 xpix_m2 fd pix_m2 col_m2 pixel_supply avss pixel_lumped columns=224
 xnext_m2 vout_m2 avss next_stage_lumped columns=224
 
 xg16 avdd_g16 avss_g16 dvdd_g16 col_g16 vref_g16 vta_g16 vtb_g16 rst_g16 pcol_g16 ta_g16 tb_g16
-+ vout_g16 sn_g16 vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column_lumped columns=30
++ gain1 gain0 vout_g16 sn_g16 vbn16 vbp16 vcn16 vcp16 vrn16 vrp16 homogain_column_lumped columns=30
 xpix_g16 fd pix_g16 col_g16 pixel_supply avss pixel_lumped columns=30
 xnext_g16 vout_g16 avss next_stage_lumped columns=30
 .ends homogain_bank

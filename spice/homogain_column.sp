@@ -7,11 +7,12 @@
 * bank_bias.sp), whose rails are the column's own. SN is a pin so that the
 * loop, noise and match testbenches can give the open summing node its DC
 * path.
-.subckt homogain_column avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn
+.subckt homogain_column avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn
 + vbn vbp vcn vcp vrn vrp
 
 * switched-capacitor stage and OTA
-xcds col vta vtb sn vout s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b avdd avss cds_stage
+xcds col vta vtb sn vout vref s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b gain1 gain0 dvdd avdd avss
++ cds_stage
 xota vref sn vout avdd avss vbn vbp vcn vcp vrn vrp ota
 
 * phase drivers

@@ -4,14 +4,15 @@
 
 * The channel without its OTA, so that the booster-loop testbench can build
 * the OTA from its three cells inside the closed CDS loop.
-.subckt homogain_frame avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn
+.subckt homogain_frame avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn
 + vbn vbp vcn vcp vrn vrp
 
 * bias
 xbias avdd avss vref vbn vbp vcn vcp vrn vrp bias
 
 * switched-capacitor stage
-xcds col vta vtb sn vout s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b avdd avss cds_stage
+xcds col vta vtb sn vout vref s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b gain1 gain0 dvdd avdd avss
++ cds_stage
 
 * phase drivers
 xdrv_rst ph_rst s_rst s_rst_b dvdd avdd avss phase_driver
@@ -34,10 +35,10 @@ xws_tb_b s_tb_b avss cparasitic c=4f
 
 * The channel with the OTA's (+) input and output brought out as pins, so
 * that the top and the loop and noise testbenches share one netlist.
-.subckt homogain_core avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn
+.subckt homogain_core avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn
 + ota_p ota_out
-xframe avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vbn vbp vcn vcp vrn vrp
-+ homogain_frame
+xframe avdd avss dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn
++ vrp homogain_frame
 xota ota_p sn ota_out avdd avss vbn vbp vcn vcp vrn vrp ota
 
 * wire load of the output

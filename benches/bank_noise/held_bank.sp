@@ -42,9 +42,10 @@ vph_col ph_col 0 dc {vdig}
 vph_ta ph_ta 0 dc 0
 vph_tb ph_tb 0 dc 0
 
-xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb fd fd_dark pixel_supply
+xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 fd fd_dark pixel_supply
 + col_near vout_near sn_near col_dark vout_dark sn_dark col_far vout_far sn_far
 + vout_g1 sn_g1 vout_m1 sn_m1 vout_m2 sn_m2 vout_g16 sn_g16 homogain_bank
+xgain gain1 gain0 0 gain_pins gain=4
 
 * operating point of the open summing nodes
 * The same 1 Gohm noiseless bench resistor as in the channel's noise

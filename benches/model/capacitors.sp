@@ -2,6 +2,7 @@
 
 .include spice/homogain_core.sp
 .include benches/models/references.sp
+.include benches/models/gain_pins.sp
 
 * supplies and bench levels
 vavdd avdd 0 {vdd}
@@ -22,7 +23,8 @@ vph_tb ph_tb 0 0
 vcol col 0 dc 1.9 ac 1
 vsn sn 0 dc 1.2 ac 0
 vvout vout 0 dc 1.8 ac 0
-xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout sn vref vout homogain_core
+xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vref vout homogain_core
+xgain gain1 gain0 0 gain_pins gain=4
 
 .control
 save i(vsn)

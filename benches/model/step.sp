@@ -5,6 +5,7 @@
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/models/gain_pins.sp
 
 * timing
 * The bench levels rise over the first 100 ns with S_RST closed and S_TA
@@ -36,7 +37,8 @@ xbta ph_ta q_ph_ta dvdd 0 sg13g2_buf_2
 xbtb ph_tb q_ph_tb dvdd 0 sg13g2_buf_2
 
 * channel and next stage
-xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout homogain_channel
+xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout homogain_channel
+xgain gain1 gain0 0 gain_pins gain=4
 xnext vout 0 next_stage
 
 .tran 0.5n {tstop}

@@ -27,7 +27,7 @@ xbsample sample q_sample dvdd dvss sg13g2_buf_2
 * Bank in its bench, in normal rows
 .subckt bank_row_fixture fd fd_dark avdd dvdd pixel_supply vref vta vtb
 + col_near vout_near col_dark vout_dark col_far vout_far ph_rst ph_col ph_ta ph_tb sample
-+ t0=2u reset_clocks=8 signal_clocks=24
++ t0=2u reset_clocks=8 signal_clocks=24 gain=4
 
 * tester levels and phases
 xvref vref 0 tester_level level=1.2
@@ -37,9 +37,10 @@ xphases ph_rst ph_col ph_ta ph_tb sample dvdd 0 row_phases t0={t0} reset_clocks=
 + signal_clocks={signal_clocks}
 
 * bank
-xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb fd fd_dark pixel_supply
+xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 fd fd_dark pixel_supply
 + col_near vout_near sn_near col_dark vout_dark sn_dark col_far vout_far sn_far
 + vout_g1 sn_g1 vout_m1 sn_m1 vout_m2 sn_m2 vout_g16 sn_g16 homogain_bank
+xgain gain1 gain0 0 gain_pins gain={gain}
 .ends bank_row_fixture
 
 * Two normal rows and a test zero and a test step row from bench sources
@@ -77,7 +78,7 @@ xbsample sample q_sample dvdd dvss sg13g2_buf_2
 * Bank in its bench, in two normal and two test rows
 .subckt bank_test_fixture fd avdd dvdd pixel_supply vref vta vtb
 + col_near vout_near col_dark vout_dark col_far vout_far ph_rst ph_col ph_ta ph_tb sample
-+ t0=2u reset_clocks=8 signal_clocks=24
++ t0=2u reset_clocks=8 signal_clocks=24 gain=4
 
 * tester levels and phases
 xvref vref 0 tester_level level=1.2
@@ -87,7 +88,8 @@ xphases ph_rst ph_col ph_ta ph_tb sample dvdd 0 test_row_phases t0={t0} reset_cl
 + signal_clocks={signal_clocks}
 
 * bank, every column on the same pixel level
-xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb fd fd pixel_supply
+xbank avdd 0 dvdd vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 fd fd pixel_supply
 + col_near vout_near sn_near col_dark vout_dark sn_dark col_far vout_far sn_far
 + vout_g1 sn_g1 vout_m1 sn_m1 vout_m2 sn_m2 vout_g16 sn_g16 homogain_bank
+xgain gain1 gain0 0 gain_pins gain={gain}
 .ends bank_test_fixture

@@ -8,7 +8,7 @@
 * The sequencer holds S_RST closed while in reset, so the channel settles
 * to its reset level during power-up.
 .subckt row_fixture fd test_en test_step avdd dvdd pixel_supply vout col pix vref vta vtb ph_rst ph_col
-+ ph_ta ph_tb sample busy reset_clocks=24 signal_clocks=24
++ ph_ta ph_tb sample busy reset_clocks=24 signal_clocks=24 gain=4
 
 * bench levels, clock and control
 xvref vref 0 reference_level level=1.2
@@ -22,6 +22,7 @@ xstart start 0 bench_step vhigh={vdig} tstep=50n
 xpix fd pix col pixel_supply 0 pixel
 xseq clk rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy dvdd 0 sequencer
 + reset_clocks={reset_clocks} signal_clocks={signal_clocks}
-xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb vout homogain_channel
+xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout homogain_channel
+xgain gain1 gain0 0 gain_pins gain={gain}
 xnext vout 0 next_stage
 .ends row_fixture

@@ -4,8 +4,8 @@
 .include benches/models/pixel.sp
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
-.include benches/models/sequencer.sp
-.include benches/models/row_fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/models/source_fixture.sp
 
 * One row after power-up, with the pixel held at its reset level.
 .param t0=1012.5n trow=2.6u
@@ -14,13 +14,11 @@
 vavdd avdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vdvdd dvdd 0 dc {vdig} pwl(0 0 100n {vdig})
 
-* pixel and mode
+* pixel
 vfd fd 0 dc 2.6
-vtest_en test_en 0 dc 0
-vtest_step test_step 0 dc 0
 
-xfixture fd test_en test_step avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb
-+ sample busy row_fixture reset_clocks=24 signal_clocks=24
+xfixture fd avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb sample source_fixture
++ t0={t0} reset_clocks=24 signal_clocks=24
 
 .tran 5n {t0 + trow} {t0}
 

@@ -4,31 +4,32 @@
 .include benches/models/pixel.sp
 .include benches/models/next_stage.sp
 .include benches/models/references.sp
-.include benches/models/sequencer.sp
-.include benches/models/row_fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/models/source_fixture.sp
 
 * row timing
-* A row of 24 reset and 100 signal clocks is 128 clocks. The first row has no
-* signal and brings the channel out of power-up. The second row's pixel
-* transfers 25 ns into the gap, and its column falls by about 0.25 V.
-.param t0=1012.5n trow=6.4u
-.param tfd_reset=5n ttransfer={24*50n + 25n} tedge=5n
+* The channel holds in reset with S_COL open for 500 ns of power-up, enough
+* for the bias and the reset level, then runs one row of 24 reset and 40
+* signal clocks. The pixel transfers 25 ns into the gap, and its column falls
+* by about 0.25 V. The 2 us signal phase reads settling times up to twice the
+* 1 us limit, and its final value lies within 50 uV of a 5 us hold's at tt.
+.param t0=512.5n reset_clocks=24 signal_clocks=40
+.param trow={(reset_clocks + signal_clocks + 4)*50n}
+.param ttransfer={reset_clocks*50n + 25n} tedge=5n
 .param drop={0.25/0.85}
 
 * supplies, ramped up
 vavdd avdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vdvdd dvdd 0 dc {vdig} pwl(0 0 100n {vdig})
 
-* pixel and mode
-vfd fd 0 pwl(0 2.6 {t0+trow+ttransfer} 2.6 {t0+trow+ttransfer+tedge} {2.6-drop})
-vtest_en test_en 0 dc 0
-vtest_step test_step 0 dc 0
+* pixel
+vfd fd 0 pwl(0 2.6 {t0+ttransfer} 2.6 {t0+ttransfer+tedge} {2.6-drop})
 
-xfixture fd test_en test_step avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb
-+ sample busy row_fixture reset_clocks=24 signal_clocks=100
+xfixture fd avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb sample source_fixture
++ t0={t0} reset_clocks={reset_clocks} signal_clocks={signal_clocks}
 
-* save the second row only
-.tran 2n {t0 + 2*trow + 50n} {t0 + trow}
+* save the row only
+.tran 2n {t0 + trow + 50n} {t0}
 
 .control
 set wr_singlescale

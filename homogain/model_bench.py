@@ -61,18 +61,18 @@ def agreement(run_dir, root):
     parameters = block_parameters(run_dir, root, figures)
 
     # transistors
-    _, figures["ramp_cpu_s"] = run_deck("benches/ramp.sp", "ramp", run_dir, root)
+    _, figures["ramp_cpu_s"] = run_deck("benches/model/ramp.sp", "ramp", run_dir, root)
     table = read_table(Path(run_dir) / "ramp.dat")
     time = table.time()
     x, y = row_samples(time, table.column("vout"), table.column("col"), table.column("ph_rst"),
                        table.column("sample"))
-    transistors = ramp_figures(x, y, skip=1, levels=9)
+    transistors = ramp_figures(x, y, skip=0, levels=9)
     probes = logic_edges(time, table.column("sample"), "rising", "sample")
 
     # model on the same pins and levels
     events = replay_events(table, _corner_value("SIGNOFF_VDIG"), probes)
     model_out, cpu = run_model(parameters, events, run_dir, root)
-    model = ramp_figures(x, model_out, skip=1, levels=9)
+    model = ramp_figures(x, model_out, skip=0, levels=9)
     figures["model_cpu_s"] = cpu
 
     errors = [abs(model[f"vout_{n}"] - transistors[f"vout_{n}"]) for n in range(1, 10)]

@@ -99,9 +99,12 @@ def tester_figures(y_zero, y_step, vta_v, vtb_v, vref_v):
 
 def _read_text(path):
     try:
-        return Path(path).read_text()
+        return Path(path).read_text(encoding="utf-8")
     except OSError as error:
         raise RecordError(f"cannot read {path} ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise RecordError(f"cannot read {path} as text (byte {error.start} is"
+                          f" 0x{error.object[error.start]:02x}, not UTF-8)") from None
 
 
 def read_record(path):

@@ -53,6 +53,30 @@ def test_bad_records(case, message):
         tester.read_record(CASES / case)
 
 
+# records that are not text
+
+def test_record_that_is_not_text():
+    print("a record written as UTF-16 starts with ff fe")
+    assert (CASES / "utf16.txt").read_bytes()[:2] == b"\xff\xfe"
+    with pytest.raises(tester.RecordError, match=r"utf16.txt as text \(byte 0 is 0xff, not UTF-8\)"):
+        tester.read_record(CASES / "utf16.txt")
+    with pytest.raises(tester.RecordError, match="as text"):
+        tester.read_bank_record(CASES / "utf16.txt")
+
+
+def test_command_refuses_a_record_that_is_not_text():
+    print("python3 -m homogain.tester on utf16.txt")
+    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / "utf16.txt")], cwd=ROOT,
+                          capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"homogain.tester: {CASES / 'utf16.txt'}: cannot read")
+    assert "Traceback" not in done.stderr
+
+
 @pytest.mark.parametrize("text, message", [("vref_v = 1.2\nvref_v = 1.2\n", "given twice"),
                                            ("vref_v 1.2\n", "not 'name = value'"),
                                            ("gain = 4\n", "unknown field"),
@@ -72,7 +96,7 @@ def test_command_prints_figures():
 
 @pytest.mark.parametrize("case", ["garbled.txt", "swapped.txt", "no_such_record.txt", "bank_missing_field.txt",
                                   "bank_repeated.txt", "bank_garbled.txt", "bank_outside.txt",
-                                  "bank_empty_column.txt"])
+                                  "bank_empty_column.txt", "utf16.txt"])
 def test_command_fails_without_figures(case):
     print(f"python3 -m homogain.tester on {case}")
     done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / case)], cwd=ROOT,

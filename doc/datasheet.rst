@@ -259,21 +259,28 @@ two sorts of row with test_en high when start is taken:
   (S_TA opens one clock before S_TB closes), so its output rises by the gain times VTA - VTB, 1 V at
   a gain of 4.
 
-Sample VOUT at each row's sample strobe and write a record, one ``name = value`` line each, in volts.
-The levels vref_v, vta_v and vtb_v are given once. zero_v and step_v are given once for each row
-sampled and are averaged, and text after ``#`` is a comment. Then run ::
+Sample VOUT at each row's sample strobe and write a record, one ``name = value`` line each, in volts,
+as UTF-8 or ASCII text. The levels vref_v, vta_v and vtb_v are given once. zero_v and step_v are
+given once for each row sampled and are averaged, and text after ``#`` is a comment. A record taken
+at another gain than 4 gives the gain set on the gain pins once, as ``nominal_gain = 1``, 2, 4 or 8.
+A record without that line is read as one of gain 4, the specification's mode. At gain 8 a level
+difference of 0.25 V would drive the output 2 V, out of its range, so choose VTA and VTB to keep
+the output step within the range (for example 1.40 V and 1.275 V for a 1 V step). Then run ::
 
    python3 -m homogain.tester RECORD
 
 It prints gain_test = (step_v - zero_v)/(vta_v - vtb_v), offset_out_mv = zero_v - vref_v in mV and
-offset_in_mv, the output offset over gain_test. It exits non-zero without a figure when a field is
-missing, unknown or not a number, when a level is given twice, when vtb_v is not below vta_v, or
-when the two outputs are equal. The test-mode gain matches the normal gain within the limit of the
+offset_in_mv, the output offset over gain_test. The gain is always measured from the levels, never
+taken from nominal_gain. It exits non-zero without a figure when the record cannot be read as text
+(a file written as UTF-16 starts with the bytes ff fe), when a field is missing, unknown or not a
+number, when a level or nominal_gain is given twice, when nominal_gain is not 1, 2, 4 or 8, when
+vtb_v is not below vta_v, or when the two outputs are equal. The test-mode gain matches the normal gain within the limit of the
 test_gain_match row at every corner, so you can take gain_test as the channel's gain.
 
 .. include:: datasheet/production_test.rst
 
-A record can also hold several columns of a bank. The levels come first, once for the whole bank.
+A record can also hold several columns of a bank. The levels and nominal_gain come first, once for
+the whole bank, because every column runs in one mode.
 A line ``column N``, where N is the column's number, then opens that column's block, and every
 zero_v and step_v line up to the next column line belongs to it. For example ::
 
@@ -306,11 +313,13 @@ The spread over the columns follows, as one ``name = value`` line each:
    * - offset_in_mean_mv, offset_in_sigma_mv
      - mean and sample standard deviation of offset_in_mv
    * - gain_worst, gain_worst_column
-     - the gain_test farthest from 4, and its column
+     - the gain_test farthest from the nominal gain, and its column
    * - offset_in_worst_mv, offset_in_worst_column
      - the offset_in_mv of largest magnitude, and its column
    * - columns_failed
      - number of columns that fail a test limit
+   * - nominal_gain
+     - the gain that the limits are taken about, 4 when the record does not give it
 
 A column passes when both of its figures lie within these limits:
 
@@ -322,8 +331,8 @@ A column passes when both of its figures lie within these limits:
      - Limit
      - Origin
    * - gain_test
-     - 3.96 to 4.04
-     - 4 within 1 %
+     - 3.96 to 4.04 at gain 4 (0.99 to 1.01, 1.98 to 2.02 and 7.92 to 8.08 at gains 1, 2 and 8)
+     - the nominal gain within 1 %
    * - offset_in_mv
      - magnitude at most 2.5 mV
      - the bound of the row offset_after_cds, 2500 uV
@@ -331,8 +340,8 @@ A column passes when both of its figures lie within these limits:
 The tester exits 0 when every column passes, and 3 after its figures when a column fails. It exits
 1 without a figure on the errors of a single channel's record, and also when a column lacks zero_v
 or step_v, when a column number is given twice or is not a whole number, when a sample lies outside
-any column block, when a column has no samples, when a level lies inside a column block, or when the
-record holds only one column. The message names the line or the column. A record without column lines is read as the
+any column block, when a column has no samples, when a level or nominal_gain lies inside a column
+block, or when the record holds only one column. The message names the line or the column. A record without column lines is read as the
 single channel's record above. From Python, ``homogain.tester.read_bank_record(path)`` returns each
 column's figures and verdict, the spread and the list of failing columns.
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from homogain.offset import NOMINAL_GAIN
+from homogain.gain import read_nominal_gain
 from homogain.ramp import row_samples
 from homogain.settling import settling
 from homogain.startup import IBIAS_SHARE, NoStart, settled_from
@@ -56,12 +56,12 @@ def current_match(near_current, far_current):
     return 100 * abs(far_current / near_current - 1)
 
 
-def input_offset(x, y, vref):
-    """Return the input-referred offset after CDS of a row, in V."""
-    return (y - vref - NOMINAL_GAIN * x) / NOMINAL_GAIN
+def input_offset(x, y, vref, gain):
+    """Return the input-referred offset after CDS of a row at a nominal gain, in V."""
+    return (y - vref - gain * x) / gain
 
 
-def bank_step_figures(table):
+def bank_step_figures(table, gain):
     time = table.time()
     ph_rst, sample = table.column("ph_rst"), table.column("sample")
     samples = logic_edges(time, sample, "rising", "sample")
@@ -76,7 +76,7 @@ def bank_step_figures(table):
     vref = np.interp(samples, time, table.column("vref"))
 
     # offsets in row 0, with no signal in any column
-    offsets = {name: input_offset(rows[name][0][0], rows[name][1][0], vref[0]) for name in ("near", "far")}
+    offsets = {name: input_offset(rows[name][0][0], rows[name][1][0], vref[0], gain) for name in ("near", "far")}
 
     # settling of row 1, from after row 0's sample
     later = time > samples[0] + 10e-9
@@ -118,7 +118,7 @@ def bank_step_figures(table):
 
 
 def measure_bank_step(run_dir):
-    return bank_step_figures(read_table(Path(run_dir) / "bank_step.dat"))
+    return bank_step_figures(read_table(Path(run_dir) / "bank_step.dat"), read_nominal_gain(run_dir))
 
 
 # A held bank is settled when the near column's current moves less than
@@ -186,10 +186,11 @@ EXPLICIT = {"near": 1, "dark": 511, "far": 512}
 COLUMN_CS_F = 8 * 125e-15 + 15e-15
 
 
-def bank_record(levels, outputs):
+def bank_record(levels, outputs, gain):
     """Return the text of a tester's record of the explicit columns' test-zero and test-step rows."""
     lines = ["# test-mode record of the bank's explicit columns, written by the bank_test bench"]
     lines += [f"{name} = {levels[name]:.9g}" for name in ("vref_v", "vta_v", "vtb_v")]
+    lines.append(f"nominal_gain = {gain}")
     for name, number in EXPLICIT.items():
         zero, step = outputs[name]
         lines += [f"column {number}", f"zero_v = {zero:.9g}", f"step_v = {step:.9g}"]
@@ -205,7 +206,7 @@ def test_charge_columns(charge, vta, vtb):
     return worth
 
 
-def bank_test_figures(table, record_path):
+def bank_test_figures(table, record_path, gain):
     time = table.time()
     ph_rst, sample = table.column("ph_rst"), table.column("sample")
     samples = logic_edges(time, sample, "rising", "sample")
@@ -234,7 +235,7 @@ def bank_test_figures(table, record_path):
         outputs[name] = (y[2], y[3])
 
     # test gain through the tester procedure
-    Path(record_path).write_text(bank_record(levels, outputs))
+    Path(record_path).write_text(bank_record(levels, outputs, gain))
     try:
         bank = read_bank_record(record_path)
     except RecordError as error:
@@ -260,4 +261,5 @@ def bank_test_figures(table, record_path):
 
 def measure_bank_test(run_dir):
     run_dir = Path(run_dir)
-    return bank_test_figures(read_table(run_dir / "bank_test.dat"), run_dir / "tester_record.txt")
+    return bank_test_figures(read_table(run_dir / "bank_test.dat"), run_dir / "tester_record.txt",
+                             read_nominal_gain(run_dir))

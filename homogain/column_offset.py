@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from homogain.gain import read_nominal_gain
 from homogain.offset import offset_figures
 from homogain.table import MeasurementError, read_table
 from homogain.waveform import logic_edges, value_at
@@ -14,8 +15,9 @@ def measure_column_offset(run_dir):
     """Return the column's offsets before and after CDS and the drift of VOUT, in uV.
 
     S_RST opens once, on the falling edge of ph_rst, and the output is read at
-    the last point of the run. The drifts are VOUT's change over the last
-    100 ns of the reset and signal phases.
+    the last point of the run and referred to the input by the gain that the
+    bench sets. The drifts are VOUT's change over the last 100 ns of the reset
+    and signal phases.
     """
     table = read_table(Path(run_dir) / "column_offset.dat")
     time = table.time()
@@ -35,7 +37,8 @@ def measure_column_offset(run_dir):
     instant = opening - RESET_READ_S
     amplifier_offset = value_at(time, vout, instant) - value_at(time, vref, instant)
     column_difference = value_at(time, column, opening) - column[-1]
-    offsets = offset_figures(amplifier_offset, vout[-1], column_difference, vref[-1])
+    offsets = offset_figures(amplifier_offset, vout[-1], column_difference, vref[-1],
+                             read_nominal_gain(run_dir))
 
     figures = {"offset_after_uv": offsets["offset_after_uv"], "offset_before_uv": offsets["offset_before_uv"]}
     figures["reset_drift_uv"] = 1e6 * (value_at(time, vout, opening) - value_at(time, vout, opening - DRIFT_WINDOW_S))

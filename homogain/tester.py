@@ -1,4 +1,10 @@
-"""Production test of gain and offset"""
+"""Production test of gain and offset
+
+A record may give the mode it was taken in as nominal_gain = 1, 2, 4 or 8,
+and the gain limits are then taken about that gain. A record without the
+line was taken in the specification's mode and is judged at a gain of 4. The
+gain itself is always measured from the two injected levels.
+"""
 
 import math
 import re
@@ -6,15 +12,17 @@ import statistics
 import sys
 from pathlib import Path
 
+from homogain.gain import GAINS, SPECIFICATION_GAIN
+
 # Fields of a record
 LEVELS = ("vref_v", "vta_v", "vtb_v")
 SAMPLES = ("zero_v", "step_v")
+GAIN_FIELD = "nominal_gain"
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 COLUMN_LINE = re.compile(r"column(?:\s+(.*))?", re.IGNORECASE)
 
 # Test limits of a column
 # The offset bound is that of the row offset_after_cds, 2500 uV at the input.
-NOMINAL_GAIN = 4.0
 GAIN_TOLERANCE = 0.01
 OFFSET_IN_LIMIT_MV = 2.5
 
@@ -48,15 +56,20 @@ def _set_level(levels, name, value, line_number):
     if name in levels:
         raise RecordError(f"line {line_number}: {name} is given twice")
     levels[name] = _number(value, name, line_number)
+    if name == GAIN_FIELD:
+        if levels[name] not in GAINS:
+            raise RecordError(f"line {line_number}: {name} is {value}, not one of {', '.join(map(str, GAINS))}")
+        levels[name] = int(levels[name])
 
 
 def parse_record(text):
     """Return the levels and the sampled outputs of a record.
 
     Each line is 'name = value' in volts, or a comment after '#'. The levels
-    vref_v, vta_v and vtb_v are given once. zero_v and step_v are the settled
-    outputs of test-zero and test-step rows, one line for each row sampled,
-    and are averaged.
+    vref_v, vta_v and vtb_v are given once, and so is nominal_gain where the
+    record gives it. zero_v and step_v are the settled outputs of test-zero
+    and test-step rows, one line for each row sampled, and are averaged. The
+    levels returned hold nominal_gain, 4 when the record does not give it.
     """
     levels, samples = {}, {name: [] for name in SAMPLES}
     for line_number, raw in enumerate(text.splitlines(), start=1):
@@ -64,7 +77,7 @@ def parse_record(text):
         if not line:
             continue
         name, value = _field(line, raw, line_number)
-        if name in LEVELS:
+        if name in LEVELS or name == GAIN_FIELD:
             _set_level(levels, name, value, line_number)
         elif name in SAMPLES:
             samples[name].append(_number(value, name, line_number))
@@ -75,6 +88,7 @@ def parse_record(text):
     missing += [name for name in SAMPLES if not samples[name]]
     if missing:
         raise RecordError(f"missing field {', '.join(missing)}")
+    levels.setdefault(GAIN_FIELD, SPECIFICATION_GAIN)
     return levels, {name: sum(values) / len(values) for name, values in samples.items()}
 
 
@@ -127,9 +141,10 @@ def is_bank_record(text):
 def parse_bank_record(text):
     """Return the levels and each column's averaged outputs of a bank's record.
 
-    The levels come once, before the first 'column N' line. Each column line
-    opens the block of column N, and the zero_v and step_v lines up to the
-    next column line are that column's samples.
+    The levels and nominal_gain come once, before the first 'column N' line,
+    because every column of a bank runs in one mode. Each column line opens
+    the block of column N, and the zero_v and step_v lines up to the next
+    column line are that column's samples.
     """
     levels, columns, current = {}, {}, None
     for line_number, raw in enumerate(text.splitlines(), start=1):
@@ -150,7 +165,7 @@ def parse_bank_record(text):
             continue
 
         name, value = _field(line, raw, line_number)
-        if name in LEVELS:
+        if name in LEVELS or name == GAIN_FIELD:
             if current is not None:
                 raise RecordError(f"line {line_number}: {name} lies in a column block;"
                                   " give the levels once, before the first column line")
@@ -166,6 +181,7 @@ def parse_bank_record(text):
     missing = [name for name in LEVELS if name not in levels]
     if missing:
         raise RecordError(f"missing field {', '.join(missing)}")
+    levels.setdefault(GAIN_FIELD, SPECIFICATION_GAIN)
     for number, column in columns.items():
         if not any(column[name] for name in SAMPLES):
             raise RecordError(f"column {number} (line {column['line']}) has no samples")
@@ -180,10 +196,15 @@ def parse_bank_record(text):
     return levels, averaged
 
 
-def column_verdict(figures):
-    """Return the reasons that a column fails the test limits, none when it passes."""
+def gain_limits(nominal_gain):
+    """Return the lowest and highest gain that pass at a nominal gain."""
+    return nominal_gain * (1 - GAIN_TOLERANCE), nominal_gain * (1 + GAIN_TOLERANCE)
+
+
+def column_verdict(figures, nominal_gain):
+    """Return the reasons that a column fails the test limits at its nominal gain, none when it passes."""
     failures = []
-    low, high = NOMINAL_GAIN * (1 - GAIN_TOLERANCE), NOMINAL_GAIN * (1 + GAIN_TOLERANCE)
+    low, high = gain_limits(nominal_gain)
     if not low <= figures["gain_test"] <= high:
         failures.append(f"gain_test outside {low:g} to {high:g}")
     if abs(figures["offset_in_mv"]) > OFFSET_IN_LIMIT_MV:
@@ -193,6 +214,7 @@ def column_verdict(figures):
 
 def bank_figures(levels, columns):
     """Return each column's figures and verdict, and the spread over the columns."""
+    nominal = levels[GAIN_FIELD]
     figures = {}
     for number, samples in columns.items():
         try:
@@ -200,7 +222,7 @@ def bank_figures(levels, columns):
                                     levels["vref_v"])
         except RecordError as error:
             raise RecordError(f"column {number}: {error}") from None
-        column["failures"] = column_verdict(column)
+        column["failures"] = column_verdict(column, nominal)
         column["passed"] = not column["failures"]
         figures[number] = column
 
@@ -208,7 +230,7 @@ def bank_figures(levels, columns):
     numbers = list(figures)
     gains = [figures[number]["gain_test"] for number in numbers]
     offsets = [figures[number]["offset_in_mv"] for number in numbers]
-    gain_worst = max(numbers, key=lambda number: abs(figures[number]["gain_test"] - NOMINAL_GAIN))
+    gain_worst = max(numbers, key=lambda number: abs(figures[number]["gain_test"] - nominal))
     offset_worst = max(numbers, key=lambda number: abs(figures[number]["offset_in_mv"]))
     failed = [number for number in numbers if not figures[number]["passed"]]
     spread = {"columns": len(numbers),
@@ -219,7 +241,7 @@ def bank_figures(levels, columns):
               "gain_worst": figures[gain_worst]["gain_test"], "gain_worst_column": gain_worst,
               "offset_in_worst_mv": figures[offset_worst]["offset_in_mv"], "offset_in_worst_column": offset_worst,
               "columns_failed": len(failed)}
-    return {"columns": figures, "spread": spread, "failed": failed}
+    return {"columns": figures, "spread": spread, "failed": failed, "nominal_gain": nominal}
 
 
 def read_bank_record(path):
@@ -236,6 +258,7 @@ def bank_lines(bank):
         lines.append(f"column {number}: {values}, {verdict}")
     for name, value in bank["spread"].items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+    lines.append(f"{GAIN_FIELD} = {bank['nominal_gain']}")
     return lines
 
 

@@ -2,19 +2,20 @@
 
 from pathlib import Path
 
+from homogain.gain import read_nominal_gain
 from homogain.ramp import row_samples
 from homogain.table import MeasurementError, read_scalars, read_table
 from homogain.tester import RecordError, read_record
 
 
-def tester_record(y_zero, y_step, vta_v, vtb_v, vref_v):
+def tester_record(y_zero, y_step, vta_v, vtb_v, vref_v, gain):
     """Return the text of a tester record of one zero row and one step row."""
     return (f"# test-mode record, written by the testmode bench\n"
-            f"vref_v = {vref_v:.9g}\nvta_v = {vta_v:.9g}\nvtb_v = {vtb_v:.9g}\n"
+            f"vref_v = {vref_v:.9g}\nvta_v = {vta_v:.9g}\nvtb_v = {vtb_v:.9g}\nnominal_gain = {gain}\n"
             f"zero_v = {y_zero:.9g}\nstep_v = {y_step:.9g}\n")
 
 
-def testmode_figures(x, y, vta_v, vtb_v, vref_v, record_path):
+def testmode_figures(x, y, vta_v, vtb_v, vref_v, record_path, gain):
     """Return the figures of the rows normal A, normal B, test zero and test step.
 
     The test rows go through the tester procedure by way of a record file.
@@ -24,7 +25,7 @@ def testmode_figures(x, y, vta_v, vtb_v, vref_v, record_path):
     if x[1] == x[0]:
         raise MeasurementError("the two normal rows have the same column difference")
     gain_normal = (y[1] - y[0]) / (x[1] - x[0])
-    Path(record_path).write_text(tester_record(y[2], y[3], vta_v, vtb_v, vref_v))
+    Path(record_path).write_text(tester_record(y[2], y[3], vta_v, vtb_v, vref_v, gain))
     try:
         test = read_record(record_path)
     except RecordError as error:
@@ -43,4 +44,4 @@ def measure_testmode(run_dir):
     x, y = row_samples(table.time(), table.column("vout"), table.column("col"),
                        table.column("ph_rst"), table.column("sample"))
     return testmode_figures(x, y, values["vta_v"], values["vtb_v"], values["vref_v"],
-                            run_dir / "tester_record.txt")
+                            run_dir / "tester_record.txt", read_nominal_gain(run_dir))

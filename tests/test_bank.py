@@ -3,10 +3,11 @@
 import numpy as np
 import pytest
 
-from homogain.bank import (average, bank_dc_figures, bank_start_time, current_match, input_offset,
-                           row_feed)
+from homogain.bank import (EXPLICIT, average, bank_dc_figures, bank_record, bank_start_time, current_match,
+                           input_offset, measure_bank_step, measure_bank_test, row_feed)
 from homogain.startup import NoStart
 from homogain.table import MeasurementError
+from homogain.tester import read_bank_record
 
 
 def test_average_of_a_ramp():
@@ -53,8 +54,48 @@ def test_row_feed_refuses_a_lumped_point_without_its_multiplier():
 
 def test_input_offset_sign_and_scale():
     # the column fell by 0.1 V and the output rose by 0.4 V plus 2 mV
-    assert input_offset(0.1, 1.2 + 0.4 + 0.002, 1.2) == pytest.approx(0.0005)
-    assert input_offset(0.1, 1.2 + 0.4 - 0.002, 1.2) == pytest.approx(-0.0005)
+    assert input_offset(0.1, 1.2 + 0.4 + 0.002, 1.2, 4) == pytest.approx(0.0005)
+    assert input_offset(0.1, 1.2 + 0.4 - 0.002, 1.2, 4) == pytest.approx(-0.0005)
+
+
+@pytest.mark.parametrize("gain, output, offset", [(1, 1.2 + 0.1 + 0.002, 0.002), (8, 1.2 + 0.8 + 0.002, 0.00025),
+                                                  (8, 1.2 + 0.8 - 0.002, -0.00025)])
+def test_input_offset_at_gains_1_and_8(gain, output, offset):
+    # the column fell by 0.1 V, which the gain puts at the output, and 2 mV more is over the gain at the input
+    print(f"gain {gain}: {1e3 * offset} mV at the input")
+    assert input_offset(0.1, output, 1.2, gain) == pytest.approx(offset, abs=1e-12)
+
+
+def test_bank_record_carries_its_gain(tmp_path):
+    print("the bank_test record at gain 8 is judged about 8")
+    levels = {"vref_v": 1.2, "vta_v": 1.4, "vtb_v": 1.275}
+    outputs = {"near": (1.2024, 2.2024), "dark": (1.2, 2.2), "far": (1.1976, 2.1976)}
+    text = bank_record(levels, outputs, 8)
+    assert "nominal_gain = 8" in text.splitlines()
+    (tmp_path / "record.txt").write_text(text)
+    bank = read_bank_record(tmp_path / "record.txt")
+    assert bank["nominal_gain"] == 8
+    assert bank["failed"] == []
+    assert [bank["columns"][number]["gain_test"] for number in EXPLICIT.values()] == \
+        [pytest.approx(8.0, abs=1e-9)] * 3
+    assert bank["columns"][EXPLICIT["near"]]["offset_in_mv"] == pytest.approx(0.3, abs=1e-9)
+
+    # the same outputs at gain 4 fail the gain limit
+    (tmp_path / "record.txt").write_text(bank_record(levels, outputs, 4))
+    assert read_bank_record(tmp_path / "record.txt")["failed"] == sorted(EXPLICIT.values())
+
+
+@pytest.mark.parametrize("measure, table", [(measure_bank_step, "bank_step.dat"),
+                                            (measure_bank_test, "bank_test.dat")])
+@pytest.mark.parametrize("log, message", [("vref_v = 1.2\n", "nominal_gain is not printed"),
+                                          ("nominal_gain = 2x\n", "nominal_gain is not a number"),
+                                          ("nominal_gain = 0\n", "nominal_gain is 0, not one of")])
+def test_bank_benches_need_their_gain(tmp_path, measure, table, log, message):
+    print(f"{table} with run.log {log!r}")
+    (tmp_path / table).write_text("time vout_near\n0 1.2\n1e-9 1.2\n")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError, match=message):
+        measure(tmp_path)
 
 
 def dc_values(**changes):

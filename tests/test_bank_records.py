@@ -133,6 +133,7 @@ def test_record_of_the_columns_goes_through_the_tester(tmp_path):
                         [1.8, 1.2 - 4.05 * 1e-4, 1.2 - 4.05 * 1e-4 + 4.05 * 0.25]])
     record = tmp_path / "bank_record.txt"
     record.write_text(bank_records.bank_record(outputs))
+    assert "nominal_gain = 4" in record.read_text().splitlines()
     bank = read_bank_record(record)
     assert bank["columns"][0]["offset_in_mv"] == pytest.approx(0.5, abs=1e-6)
     assert bank["columns"][1]["gain_test"] == pytest.approx(4.05, abs=1e-6)
@@ -178,7 +179,7 @@ def test_report_writes_a_missed_record_down():
     profile = bank_records.profile_verdict(profile_outputs(2.0), 4.0, 500e-6, spreads())
     figures = {"gain_samples": 30, "gain_mean": 4.0, "gain_sigma_over_mean": 1e-3, "offset_samples": 30,
                "offset_mean_uv": 100.0, "offset_sigma_uv": 300.0}
-    bank = {"failed": [7],
+    bank = {"failed": [7], "nominal_gain": 4,
             "columns": {7: {"gain_test": 4.05, "offset_in_mv": 0.3, "failures": ["gain_test outside 3.96 to 4.04"]}},
             "spread": {"columns": 1000, "gain_sigma_over_mean": 1e-3, "offset_in_sigma_mv": 0.3,
                                       "gain_worst": 4.05, "gain_worst_column": 7, "offset_in_worst_mv": 1.2,
@@ -193,3 +194,4 @@ def test_report_writes_a_missed_record_down():
     assert "7       4.050000   0.3000        gain_test outside 3.96 to 4.04" in text
     assert "not compared with signoff's own" in text
     assert "missed" in text
+    assert "gain farthest from 4" in text

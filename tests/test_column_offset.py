@@ -16,7 +16,7 @@ END = 1e-6
 COLUMN_OPEN = 1.5715
 
 
-def write_run(path, vout_end, column_end, vref_end=1.2, amplifier_offset=2e-3, ph_rst=None):
+def write_run(path, vout_end, column_end, vref_end=1.2, amplifier_offset=2e-3, ph_rst=None, gain=4):
     time = np.linspace(0, END, 1001)
     if ph_rst is None:
         ph_rst = np.interp(time, [0, OPENING, OPENING + 1e-9, END], [1.2, 1.2, 0.0, 0.0])
@@ -30,6 +30,7 @@ def write_run(path, vout_end, column_end, vref_end=1.2, amplifier_offset=2e-3, p
     for row in zip(time, vout, column, vref, ph_rst):
         lines.append(" ".join(f"{value:.12e}" for value in row))
     (path / "column_offset.dat").write_text("\n".join(lines) + "\n")
+    (path / "run.log").write_text(f"* column_offset at tt\nnominal_gain = {gain}\n")
 
 
 def test_known_offset(tmp_path):
@@ -40,6 +41,26 @@ def test_known_offset(tmp_path):
     assert figures["offset_after_uv"] == pytest.approx(250.0, abs=0.01)
     assert figures["offset_before_uv"] == pytest.approx(2500.0, abs=0.01)
     assert figures["signal_drift_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, vout_end, before", [(1, 1.2002, 4000.0), (8, 1.2016, 2250.0)])
+def test_known_offset_at_gains_1_and_8(tmp_path, gain, vout_end, before):
+    # the column rises 100 uV, which takes G times that off the output, and 300 uV is left at the input
+    write_run(tmp_path, vout_end=vout_end, column_end=COLUMN_OPEN + 1e-4, gain=gain)
+    figures = measure_column_offset(tmp_path)
+    print(f"gain {gain}: {figures}")
+    assert figures["offset_after_uv"] == pytest.approx(300.0, abs=0.01)
+    assert figures["offset_before_uv"] == pytest.approx(before, abs=0.01)
+
+
+@pytest.mark.parametrize("log, message", [("* column_offset at tt\n", "nominal_gain is not printed"),
+                                          ("nominal_gain = 4.5\n", "nominal_gain is 4.5, not one of"),
+                                          ("nominal_gain = x4\n", "nominal_gain is not a number")])
+def test_gain_that_cannot_be_read_fails(tmp_path, log, message):
+    write_run(tmp_path, vout_end=1.2006, column_end=COLUMN_OPEN + 1e-4)
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasurementError, match=message):
+        measure_column_offset(tmp_path)
 
 
 def test_negative_offset_keeps_its_sign(tmp_path):

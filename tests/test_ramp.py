@@ -170,7 +170,7 @@ def injection_rows(gain_test):
 @pytest.mark.parametrize("gain_test", [3.98, 4.00])
 def test_testmode_figures(tmp_path, gain_test):
     write_table(tmp_path / "testmode.dat", row_waveforms(injection_rows(gain_test)))
-    (tmp_path / "run.log").write_text(f"vta_v = {VTA}\nvtb_v = {VTB}\nvref_v = {VREF}\n")
+    (tmp_path / "run.log").write_text(f"vta_v = {VTA}\nvtb_v = {VTB}\nvref_v = {VREF}\nnominal_gain = 4\n")
     figures = testmode.measure_testmode(tmp_path)
     print(f"testmode: {figures}")
     assert figures["gain_normal"] == pytest.approx(3.99, abs=1e-9)
@@ -178,16 +178,26 @@ def test_testmode_figures(tmp_path, gain_test):
     assert figures["gain_match_pct"] == pytest.approx(100 * abs(gain_test / 3.99 - 1), abs=1e-5)
     assert figures["offset_out_mv"] == pytest.approx(3.0, abs=1e-5)
     assert figures["offset_in_mv"] == pytest.approx(3.0 / gain_test, abs=1e-5)
-    assert "zero_v" in (tmp_path / "tester_record.txt").read_text()
+    record = (tmp_path / "tester_record.txt").read_text().splitlines()
+    assert "zero_v" in record[-2] and "nominal_gain = 4" in record
 
 
 def test_testmode_needs_four_rows(tmp_path):
     with pytest.raises(MeasurementError, match="expected 4"):
-        testmode.testmode_figures([0.05, 0.25, 0.0], [1.4, 2.2, 1.2], VTA, VTB, VREF, tmp_path / "record.txt")
+        testmode.testmode_figures([0.05, 0.25, 0.0], [1.4, 2.2, 1.2], VTA, VTB, VREF, tmp_path / "record.txt", 4)
 
 
 def test_testmode_without_levels_fails(tmp_path):
     write_table(tmp_path / "testmode.dat", row_waveforms(injection_rows(3.98)))
     (tmp_path / "run.log").write_text(f"vta_v = {VTA}\nvref_v = {VREF}\n")
     with pytest.raises(MeasurementError, match="vtb_v is not printed"):
+        testmode.measure_testmode(tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [("", "nominal_gain is not printed"),
+                                           ("nominal_gain = 5\n", "nominal_gain is 5, not one of")])
+def test_testmode_without_its_gain_fails(tmp_path, line, message):
+    write_table(tmp_path / "testmode.dat", row_waveforms(injection_rows(3.98)))
+    (tmp_path / "run.log").write_text(f"vta_v = {VTA}\nvtb_v = {VTB}\nvref_v = {VREF}\n{line}")
+    with pytest.raises(MeasurementError, match=message):
         testmode.measure_testmode(tmp_path)

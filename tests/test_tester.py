@@ -53,6 +53,85 @@ def test_bad_records(case, message):
         tester.read_record(CASES / case)
 
 
+# records of a mode
+
+@pytest.mark.parametrize("case, gain, offset_out", [("gain8.txt", 8.0, 2.4), ("gain1.txt", 1.0, -0.3)])
+def test_known_records_at_gains_8_and_1(case, gain, offset_out):
+    print(f"{case}: gain {gain}, output offset {offset_out} mV")
+    levels, _ = tester.parse_record((CASES / case).read_text())
+    assert levels["nominal_gain"] == gain
+    figures = tester.read_record(CASES / case)
+    assert figures["gain_test"] == pytest.approx(gain, abs=1e-9)
+    assert figures["offset_out_mv"] == pytest.approx(offset_out, abs=1e-9)
+    assert figures["offset_in_mv"] == pytest.approx(offset_out / gain, abs=1e-9)
+    assert tester.column_verdict(figures, levels["nominal_gain"]) == []
+
+
+def test_gain_8_fails_the_limits_of_gain_4():
+    print("a gain-8 record judged about 4 fails the gain limit, and only that")
+    figures = tester.read_record(CASES / "gain8.txt")
+    assert tester.column_verdict(figures, 4) == ["gain_test outside 3.96 to 4.04"]
+    assert tester.column_verdict(figures, 8) == []
+
+
+def test_record_without_a_gain_is_of_gain_4():
+    levels, _ = tester.parse_record((CASES / "good.txt").read_text())
+    assert levels["nominal_gain"] == 4
+
+
+@pytest.mark.parametrize("gain, low, high", [(1, 0.99, 1.01), (2, 1.98, 2.02), (4, 3.96, 4.04), (8, 7.92, 8.08)])
+def test_gain_limits_of_each_mode(gain, low, high):
+    assert tester.gain_limits(gain) == (pytest.approx(low), pytest.approx(high))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("nominal_gain = eight\n", "line 1: nominal_gain is not a number"),
+    ("nominal_gain = 3\n", "line 1: nominal_gain is 3, not one of 1, 2, 4, 8"),
+    ("nominal_gain = 16\n", "nominal_gain is 16, not one of"),
+    ("nominal_gain = 4.5\n", "nominal_gain is 4.5, not one of"),
+    ("nominal_gain = inf\n", "nominal_gain is not finite"),
+    ("nominal_gain = 4\nnominal_gain = 4\n", "line 2: nominal_gain is given twice")])
+def test_garbled_or_unknown_gain(text, message):
+    print(f"{text!r} is refused")
+    with pytest.raises(tester.RecordError, match=message):
+        tester.parse_record(text)
+    with pytest.raises(tester.RecordError, match=message):
+        tester.parse_bank_record(text)
+
+
+def test_gain_written_as_a_decimal():
+    levels, _ = tester.parse_record((CASES / "good.txt").read_text() + "nominal_gain = 4.0\n")
+    assert levels["nominal_gain"] == 4
+
+
+def test_bank_at_gain_8():
+    print("three columns at gain 8, column 3 beyond the gain limit")
+    bank = tester.read_bank_record(CASES / "bank_gain8.txt")
+    columns = bank["columns"]
+    assert bank["nominal_gain"] == 8
+    expected = {1: (8.0, 2.4), 2: (7.96, -8.0), 3: (8.1, 4.0)}
+    for number, (gain, offset_out) in expected.items():
+        assert columns[number]["gain_test"] == pytest.approx(gain, abs=1e-9)
+        assert columns[number]["offset_in_mv"] == pytest.approx(offset_out / gain, abs=1e-9)
+    assert columns[3]["failures"] == ["gain_test outside 7.92 to 8.08"]
+    assert bank["failed"] == [3]
+    assert (bank["spread"]["gain_worst"], bank["spread"]["gain_worst_column"]) == (pytest.approx(8.1), 3)
+
+
+def test_bank_of_gain_8_judged_at_gain_4():
+    print("the same bank without its nominal_gain line fails every column")
+    bank = tester.read_bank_record(CASES / "bank_gain8_unmarked.txt")
+    assert bank["nominal_gain"] == 4
+    assert bank["failed"] == [1, 2, 3]
+    assert all(bank["columns"][number]["failures"] == ["gain_test outside 3.96 to 4.04"] for number in (1, 2))
+
+
+def test_bank_gain_inside_a_column_block():
+    text = "vref_v = 1.2\nvta_v = 1.5\nvtb_v = 1.25\ncolumn 1\nnominal_gain = 4\nzero_v = 1.2\nstep_v = 2.2\n"
+    with pytest.raises(tester.RecordError, match="line 5: nominal_gain lies in a column block"):
+        tester.parse_bank_record(text)
+
+
 # records that are not text
 
 def test_record_that_is_not_text():
@@ -96,7 +175,7 @@ def test_command_prints_figures():
 
 @pytest.mark.parametrize("case", ["garbled.txt", "swapped.txt", "no_such_record.txt", "bank_missing_field.txt",
                                   "bank_repeated.txt", "bank_garbled.txt", "bank_outside.txt",
-                                  "bank_empty_column.txt", "utf16.txt"])
+                                  "bank_empty_column.txt", "utf16.txt", "gain_unknown.txt"])
 def test_command_fails_without_figures(case):
     print(f"python3 -m homogain.tester on {case}")
     done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / case)], cwd=ROOT,
@@ -205,6 +284,18 @@ def test_command_prints_a_bank():
     assert "columns = 4" in lines
     assert "columns_failed = 2" in lines
     assert "offset_in_worst_column = 2" in lines
+    assert lines[-1] == "nominal_gain = 4"
+
+
+def test_command_prints_a_bank_at_gain_8():
+    done = subprocess.run([sys.executable, "-m", "homogain.tester", str(CASES / "bank_gain8.txt")], cwd=ROOT,
+                          capture_output=True, text=True)
+    print(done.stdout)
+    assert done.returncode == tester.EXIT_FAILED_COLUMNS
+    lines = done.stdout.splitlines()
+    assert lines[0] == "column 1: gain_test = 8, offset_out_mv = 2.4, offset_in_mv = 0.3, pass"
+    assert lines[2].endswith("fail (gain_test outside 7.92 to 8.08)")
+    assert lines[-1] == "nominal_gain = 8"
 
 
 def test_command_passes_a_good_bank():
@@ -219,4 +310,4 @@ def test_command_passes_a_good_bank():
                                                     (2.0, 5.0, 2)])
 def test_column_limits(gain, offset, failures):
     print(f"gain {gain}, input-referred offset {offset} mV: {failures} failures")
-    assert len(tester.column_verdict({"gain_test": gain, "offset_in_mv": offset})) == failures
+    assert len(tester.column_verdict({"gain_test": gain, "offset_in_mv": offset}, 4)) == failures

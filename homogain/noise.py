@@ -6,16 +6,20 @@ from pathlib import Path
 from homogain.table import MeasurementError, read_scalars
 
 BOLTZMANN = 1.380649e-23
-CHANNEL_GAIN = 4.0
 OPERATING_POINT_WINDOW_V = 0.05
 SUM_TOLERANCE = 0.02
 SCALARS = ["noise_reset_v", "noise_reset_node_v", "noise_signal_v", "noise_signal_node_v",
-           "cs_f", "cp_f", "cl_f", "vout_op", "vref_op"]
+           "cs_f", "cf_f", "cp_f", "cl_f", "channel_gain", "vout_op", "vref_op"]
 PARTS_FILES = {"reset": "noise_reset_parts.txt", "signal": "noise_signal_parts.txt"}
 GROUPS = ("ota", "bias", "switches", "drivers", "next_stage", "bench")
 ESTIMATE_NOTE = ("vn_in_uv is an estimate from .noise plus kT/C,"
                  " not a periodic noise analysis of the clocked channel;"
                  " vn_node_bound_uv is the node-voltage reading, a bound")
+
+# The measured gain must lie within this share of Cs/Cf. The OTA's finite
+# gain takes well under 1 % off, so a larger difference means that cf_f is
+# not the Cf that the gain pins select.
+GAIN_AGREEMENT = 0.1
 
 # channel blocks by instance path, the rest belongs to the bench
 CHANNEL_GROUPS = {"xchannel.xota.": "ota", "xchannel.xframe.xbias.": "bias",
@@ -101,10 +105,27 @@ def contributors(parts, scale):
     return {group: 1e6 * scale * math.sqrt(power) for group, power in powers.items()}
 
 
-def estimate_terms(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, temp_c, next_stage_v=0.0):
-    """Return the input-referred terms of the estimate in V: reset, signal, sample and switch_floor."""
+def check_gain(channel_gain, cs_f, cf_f):
+    """Refuse a measured channel gain that the printed Cs and Cf do not give."""
+    if channel_gain <= 0:
+        raise MeasurementError(f"channel_gain is {channel_gain:g}, not a positive gain")
+    if min(cs_f, cf_f) <= 0:
+        raise MeasurementError("cs_f and cf_f must be positive")
+    ratio = cs_f / cf_f
+    if abs(channel_gain / ratio - 1) > GAIN_AGREEMENT:
+        raise MeasurementError(f"channel_gain {channel_gain:.5g} is more than {100 * GAIN_AGREEMENT:.0f} % from"
+                               f" cs_f/cf_f = {ratio:.5g}, so cf_f is not the selected Cf")
+
+
+def estimate_terms(noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channel_gain, temp_c, next_stage_v=0.0):
+    """Return the input-referred terms of the estimate in V: reset, signal, sample and switch_floor.
+
+    The reset sample holds Cs, the selected Cf and Cp, because CFB sits at
+    VREF when S_RST opens. The signal-phase terms are divided by the
+    measured channel gain.
+    """
     kt = BOLTZMANN * (temp_c + 273.15)
-    switch_floor = math.sqrt(kt * (cs_f + cp_f)) / cs_f
+    switch_floor = math.sqrt(kt * (cs_f + cf_f + cp_f)) / cs_f
 
     # take the reset sample, not below the switch's kT/C
     reset = max(noise_reset_v, switch_floor)
@@ -113,36 +134,39 @@ def estimate_terms(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, temp_c, next
     # The .noise at its capacitor holds its switch's thermal noise, which
     # integrates to about kT/C. Only a shortfall is added.
     sample_power = max(kt / cl_f - next_stage_v ** 2, 0.0)
-    return {"reset": reset, "signal": noise_signal_v / CHANNEL_GAIN,
-            "sample": math.sqrt(sample_power) / CHANNEL_GAIN, "switch_floor": switch_floor}
+    return {"reset": reset, "signal": noise_signal_v / channel_gain,
+            "sample": math.sqrt(sample_power) / channel_gain, "switch_floor": switch_floor}
 
 
 def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v,
-                   cs_f, cp_f, cl_f, vout_op, vref_op, temp_c, next_stage_v=0.0):
+                   cs_f, cf_f, cp_f, cl_f, channel_gain, vout_op, vref_op, temp_c, next_stage_v=0.0):
     """Return the input-referred noise estimate and its terms, in uV.
 
     noise_reset_v is the noise of the charge that SN keeps, already referred
     to the input; noise_signal_v is what the next stage's capacitor holds,
     and next_stage_v the share of it from the next stage's own switch.
+    channel_gain is the closed-loop gain that the bench measures.
     """
     if abs(vout_op - vref_op) > OPERATING_POINT_WINDOW_V:
         raise MeasurementError(
             f"vout_op {vout_op:.4f} V is {1e3 * abs(vout_op - vref_op):.1f} mV from vref_op,"
             f" more than {1e3 * OPERATING_POINT_WINDOW_V:.0f} mV, so the signal-phase .noise is not valid")
-    if min(cs_f, cl_f) <= 0 or cp_f < 0:
-        raise MeasurementError("cs_f and cl_f must be positive and cp_f not negative")
+    if min(cs_f, cf_f, cl_f) <= 0 or cp_f < 0:
+        raise MeasurementError("cs_f, cf_f and cl_f must be positive and cp_f not negative")
+    check_gain(channel_gain, cs_f, cf_f)
     if min(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v, next_stage_v) < 0:
         raise MeasurementError("a noise reading is negative")
     kt = BOLTZMANN * (temp_c + 273.15)
-    sense_node = cs_f + cp_f
-    terms = estimate_terms(noise_reset_v, noise_signal_v, cs_f, cp_f, cl_f, temp_c, next_stage_v)
+    sense_node = cs_f + cf_f + cp_f
+    terms = estimate_terms(noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channel_gain, temp_c,
+                           next_stage_v)
     reset, signal, sample, switch_floor = (terms[name] for name in ("reset", "signal", "sample", "switch_floor"))
     total = math.sqrt(reset ** 2 + signal ** 2 + sample ** 2)
 
     # read the node voltages as before, as a bound
     node_reset = max(noise_reset_node_v, math.sqrt(kt / sense_node)) * sense_node / cs_f
-    node_signal = noise_signal_node_v / CHANNEL_GAIN
-    node_sample = math.sqrt(kt / cl_f) / CHANNEL_GAIN
+    node_signal = noise_signal_node_v / channel_gain
+    node_sample = math.sqrt(kt / cl_f) / channel_gain
     bound = math.sqrt(node_reset ** 2 + node_signal ** 2 + node_sample ** 2)
 
     return {"vn_in_uv": 1e6 * total, "vn_reset_uv": 1e6 * reset, "vn_signal_uv": 1e6 * signal,
@@ -168,6 +192,6 @@ def measure_noise(run_dir, temp_c):
     figures = noise_estimate(temp_c=temp_c, next_stage_v=next_stage, **values)
     for group, value in contributors(reset_parts, 1.0).items():
         figures[f"reset_{group}_uv"] = value
-    for group, value in contributors(signal_parts, 1.0 / CHANNEL_GAIN).items():
+    for group, value in contributors(signal_parts, 1.0 / values["channel_gain"]).items():
         figures[f"signal_{group}_uv"] = value
     return figures

@@ -354,13 +354,14 @@ def test_bank_fragment(fragments):
 
 def test_noise_fragment(fragments):
     # reset 152.2 uV and signal 456.6/4 = 114.15 uV are 0.8 and 0.6 of 190.25 uV; the next stage's own
-    # 365 uV exceeds kT/C, so no shortfall is added; the bound is 1.1 x 200, 500/4 and kT/C at 85 C over 4
+    # 365 uV exceeds kT/C, so no shortfall is added; the bound is (Cs + Cf + Cp)/Cs = 1.35 x 200, 500/4 and
+    # kT/C at 85 C over 4
     text = (fragments / "datasheet" / "noise.rst").read_text()
     assert "Noise contributors from " + str(RUN / "spec" / "noise" / "slow_temp_85") in " ".join(text.split())
     assert "The estimate is highest at slow, 85 C, where its terms are:" in text
     terms = [row[1] for row in list_rows(text)[1:]]
     print(f"noise terms: {terms}")
-    assert terms == ["152", "114", "0.00", "190", "254"]
+    assert terms == ["152", "114", "0.00", "190", "298"]
 
 
 def test_sections_without_data_say_why(fragments):

@@ -5,11 +5,14 @@ import pytest
 from homogain.noise import contributors, group_of, measure_noise, noise_estimate, read_parts
 from homogain.table import MeasurementError
 
-# At 85 C kT is 4.9448e-21 J. The switch floor on Cs + Cp = 1.1 pF, referred by
-# 1.1/1, is 73.7514 uV, and kT/C of the 1 pF next stage over 4 is 17.5798 uV.
+# At 85 C kT is 4.9448e-21 J. At gain 4 the switch floor on Cs + Cf + Cp =
+# 1.35 pF, referred by 1.35/1, is 81.7036 uV, and kT/C of the 1 pF next stage
+# over 4 is 17.5798 uV.
 BENCH = {"noise_signal_v": 200e-6, "noise_signal_node_v": 300e-6, "noise_reset_node_v": 150e-6,
-         "cs_f": 1e-12, "cp_f": 0.1e-12, "cl_f": 1e-12, "vout_op": 1.21, "vref_op": 1.2,
-         "temp_c": 85.0}
+         "cs_f": 1e-12, "cf_f": 0.25e-12, "cp_f": 0.1e-12, "cl_f": 1e-12, "channel_gain": 4.0,
+         "vout_op": 1.21, "vref_op": 1.2, "temp_c": 85.0}
+GAIN_1 = dict(BENCH, cf_f=1e-12, channel_gain=1.0)
+GAIN_8 = dict(BENCH, cf_f=0.125e-12, channel_gain=8.0)
 
 PARTS = """ inoise_total = 3.0e+01
 onoise_total = 4.7707e-05
@@ -40,15 +43,57 @@ def test_reset_noise_above_the_switch_floor():
     assert figures["vn_reset_uv"] == pytest.approx(100.0, abs=1e-6)
     assert figures["vn_signal_uv"] == pytest.approx(50.0, abs=1e-6)
     assert figures["vn_sample_uv"] == pytest.approx(17.5798, abs=1e-3)
-    assert figures["vn_switch_floor_uv"] == pytest.approx(73.7514, abs=1e-3)
+    assert figures["vn_switch_floor_uv"] == pytest.approx(81.7036, abs=1e-3)
     assert figures["vn_in_uv"] == pytest.approx(113.1771, abs=1e-3)
 
 
 def test_switch_floor_above_reset_noise():
     figures = noise_estimate(noise_reset_v=30e-6, **BENCH)
     print(f"kT/C above the reset charge: {figures}")
-    assert figures["vn_reset_uv"] == pytest.approx(73.7514, abs=1e-3)
-    assert figures["vn_in_uv"] == pytest.approx(90.8203, abs=1e-3)
+    assert figures["vn_reset_uv"] == pytest.approx(81.7036, abs=1e-3)
+    assert figures["vn_in_uv"] == pytest.approx(97.3885, abs=1e-3)
+
+
+def test_estimate_at_gain_1():
+    # floor sqrt(kT 2.1 pF)/1 pF = 101.9022 uV above the 100 uV reading, signal 200/1, sample 70.3192/1
+    figures = noise_estimate(noise_reset_v=100e-6, **GAIN_1)
+    print(f"gain 1: {figures}")
+    assert figures["vn_switch_floor_uv"] == pytest.approx(101.9022, abs=1e-3)
+    assert figures["vn_reset_uv"] == pytest.approx(101.9022, abs=1e-3)
+    assert figures["vn_signal_uv"] == pytest.approx(200.0, abs=1e-6)
+    assert figures["vn_sample_uv"] == pytest.approx(70.3192, abs=1e-3)
+    assert figures["vn_in_uv"] == pytest.approx(235.2209, abs=1e-3)
+    # node reading 150 uV times 2.1, 300/1 and 70.3192/1
+    assert figures["vn_node_bound_uv"] == pytest.approx(440.6470, abs=1e-3)
+
+
+def test_estimate_at_gain_8():
+    # floor sqrt(kT 1.225 pF)/1 pF = 77.8291 uV below the 100 uV reading, signal 200/8, sample 70.3192/8
+    figures = noise_estimate(noise_reset_v=100e-6, **GAIN_8)
+    print(f"gain 8: {figures}")
+    assert figures["vn_switch_floor_uv"] == pytest.approx(77.8291, abs=1e-3)
+    assert figures["vn_reset_uv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["vn_signal_uv"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["vn_sample_uv"] == pytest.approx(8.7899, abs=1e-3)
+    assert figures["vn_in_uv"] == pytest.approx(103.4517, abs=1e-3)
+    assert figures["vn_node_bound_uv"] == pytest.approx(187.7434, abs=1e-3)
+
+
+def test_measured_gain_refers_the_terms():
+    print("a measured gain of 7.992 at nominal 8 divides the signal terms")
+    figures = noise_estimate(noise_reset_v=100e-6, **dict(GAIN_8, channel_gain=7.992))
+    assert figures["vn_signal_uv"] == pytest.approx(200 / 7.992, abs=1e-6)
+    assert figures["vn_in_uv"] == pytest.approx(103.4585, abs=1e-3)
+
+
+@pytest.mark.parametrize("changes, message", [({"channel_gain": 12.04}, "not the selected Cf"),
+                                              ({"cf_f": 0.125e-12}, "not the selected Cf"),
+                                              ({"channel_gain": -4.0}, "not a positive gain"),
+                                              ({"cf_f": 0.0}, "must be positive")])
+def test_gain_that_the_capacitors_do_not_give_fails(changes, message):
+    print(f"{changes} is refused")
+    with pytest.raises(MeasurementError, match=message):
+        noise_estimate(noise_reset_v=100e-6, **dict(BENCH, **changes))
 
 
 def test_next_stage_switch_counted_once():
@@ -62,7 +107,8 @@ def test_next_stage_switch_counted_once():
     assert full["vn_in_uv"] == pytest.approx(111.8034, abs=1e-3)
 
 
-@pytest.mark.parametrize("node_reset, bound", [(150e-6, 182.0963), (50e-6, 106.6458)])
+# node reading times 1.35, or the floor sqrt(kT/1.35 pF) = 60.5212 uV times 1.35 where it is above
+@pytest.mark.parametrize("node_reset, bound", [(150e-6, 216.6571), (50e-6, 112.2921)])
 def test_node_reading_bound(node_reset, bound):
     figures = noise_estimate(noise_reset_v=100e-6, **dict(BENCH, noise_reset_node_v=node_reset))
     print(f"node reading {1e6 * node_reset:.0f} uV at SN: bound {figures['vn_node_bound_uv']:.4f} uV")
@@ -144,8 +190,8 @@ def test_missing_parts_file_fails(tmp_path):
         read_parts(tmp_path / "absent.txt")
 
 
-def write_run(tmp_path, reset_total=4.7707e-5):
-    values = dict(BENCH, noise_reset_v=reset_total, noise_signal_v=4.7707e-5)
+def write_run(tmp_path, reset_total=4.7707e-5, bench=BENCH):
+    values = dict(bench, noise_reset_v=reset_total, noise_signal_v=4.7707e-5)
     del values["temp_c"]
     (tmp_path / "run.log").write_text("".join(f"{name} = {value:e}\n" for name, value in values.items()))
     write_parts(tmp_path / "noise_reset_parts.txt")
@@ -156,11 +202,38 @@ def test_noise_run(tmp_path):
     write_run(tmp_path)
     figures = measure_noise(tmp_path, 85.0)
     print(f"noise run: {figures}")
-    # reset 73.7514 (floor), signal 11.9268, sample sqrt(70.3192^2 - 24^2)/4 = 16.5242
-    assert figures["vn_in_uv"] == pytest.approx(76.5152, abs=1e-3)
+    # reset 81.7036 (floor), signal 11.9268, sample sqrt(70.3192^2 - 24^2)/4 = 16.5242
+    assert figures["vn_in_uv"] == pytest.approx(84.2067, abs=1e-3)
     assert figures["reset_ota_uv"] == pytest.approx(32.3110, abs=1e-3)
     assert figures["signal_ota_uv"] == pytest.approx(8.0778, abs=1e-3)
     assert figures["signal_next_stage_uv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_noise_run_at_gain_8(tmp_path):
+    write_run(tmp_path, bench=GAIN_8)
+    figures = measure_noise(tmp_path, 85.0)
+    print(f"noise run at gain 8: {figures}")
+    # reset 77.8291 (floor), signal 47.707/8, sample 66.0969/8; contributors of the signal phase over 8
+    assert figures["vn_in_uv"] == pytest.approx(78.4933, abs=1e-3)
+    assert figures["vn_sample_uv"] == pytest.approx(8.2621, abs=1e-3)
+    assert figures["reset_ota_uv"] == pytest.approx(32.3110, abs=1e-3)
+    assert figures["signal_ota_uv"] == pytest.approx(4.0389, abs=1e-3)
+    assert figures["signal_next_stage_uv"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, line, message", [("channel_gain", None, "channel_gain is not printed"),
+                                                 ("cf_f", None, "cf_f is not printed"),
+                                                 ("channel_gain", "channel_gain = 4x", "not a number"),
+                                                 ("channel_gain", "channel_gain = nan", "not finite")])
+def test_missing_or_garbled_gain_fails(tmp_path, name, line, message):
+    print(f"{name}: {line or 'not printed'}")
+    write_run(tmp_path)
+    lines = [text for text in (tmp_path / "run.log").read_text().splitlines() if not text.startswith(name)]
+    if line is not None:
+        lines.append(line)
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=message):
+        measure_noise(tmp_path, 85.0)
 
 
 def test_parts_of_another_run_fail(tmp_path):

@@ -16,8 +16,10 @@ noise_reset_node_v = 1.5e-04
 noise_signal_v = 2.0e-04
 noise_signal_node_v = 3.0e-04
 cs_f = 1e-12
+cf_f = 2.5e-13
 cp_f = 1e-13
 cl_f = 1e-12
+channel_gain = 4
 vout_op = 1.21
 vref_op = 1.2
 """
@@ -53,7 +55,7 @@ def test_noise_prints_figures_and_note(monkeypatch, capsys, tmp_path):
     assert code == 0 and not err
     assert out[0] == "vn_in_uv = 111.8034"
     assert [line.split(" = ")[0] for line in out[1:4]] == ["vn_reset_uv", "vn_signal_uv", "vn_sample_uv"]
-    assert "vn_node_bound_uv = 182.0963" in out
+    assert "vn_node_bound_uv = 216.6571" in out
     assert "estimate from .noise plus kT/C" in out[-1] and " = " not in out[-1]
 
 

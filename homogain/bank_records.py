@@ -37,6 +37,7 @@ SIGNAL_CLOCKS = 24
 MIN_SAMPLES = 30
 GAIN_FIGURE = ("column_match", "gain")
 OFFSET_FIGURE = ("column_offset", "offset_after_uv")
+BEFORE_FIGURE = ("column_offset", "offset_before_uv")
 LOGS = ("run.log", "post.log", "command.log")
 SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -115,6 +116,23 @@ def spread_figures(gains, offsets_uv):
             "gain_sigma_over_mean": gain_sigma / gain_mean,
             "offset_samples": int(offsets.size), "offset_mean_uv": float(np.mean(offsets)),
             "offset_sigma_uv": float(np.std(offsets, ddof=1))}
+
+
+def offset_correlation(before, after):
+    """Return the correlation coefficient of the offsets before and after CDS, both {sample: uV}."""
+    if set(before) != set(after):
+        raise MeasurementError("the offsets before and after CDS are not of the same samples")
+    numbers = sorted(before)
+    if len(numbers) < MIN_SAMPLES:
+        raise MeasurementError(f"{len(numbers)} samples of the offsets before and after CDS,"
+                               f" {MIN_SAMPLES} are needed")
+    pairs = np.array([[before[number], after[number]] for number in numbers], dtype=float)
+    if not np.all(np.isfinite(pairs)):
+        raise MeasurementError("a sample of the offsets before and after CDS is not finite")
+    if np.any(np.ptp(pairs, axis=0) == 0):
+        raise MeasurementError("the offsets before or after CDS are the same in every sample,"
+                               " so they have no correlation coefficient")
+    return float(np.corrcoef(pairs[:, 0], pairs[:, 1])[0, 1])
 
 
 def spread_rows(config, root=ROOT):
@@ -384,6 +402,10 @@ def report(spreads, compared, parameters, profile, draws, bank, cpu, sources, se
         "",
         cross,
         "",
+        f"Over the same {spreads['correlation_samples']} samples the input-referred offsets before and after CDS "
+        f"have a correlation coefficient of {spreads['offset_correlation']:.3f}. A coefficient near 1 means that "
+        "the OTA's own offset still sets the offset after CDS, and one near 0 that the reset sample cancels it.",
+        "",
         "Columns",
         "-------",
         "",
@@ -481,10 +503,15 @@ def main(argv=None):
         gains = read_samples(arguments.run, *GAIN_FIGURE)
         offsets = read_samples(arguments.run, *OFFSET_FIGURE)
         spreads = spread_figures(gains.values(), offsets.values())
+        before = read_samples(arguments.run, *BEFORE_FIGURE)
+        spreads["offset_correlation"] = offset_correlation(before, offsets)
+        spreads["correlation_samples"] = len(before)
         compared = compare_spreads(Path(arguments.run) / "spec" / "values.csv", spread_rows(arguments.config),
                                    spreads)
         print(f"bank: gain sigma/mean {spreads['gain_sigma_over_mean']:.4e} over {spreads['gain_samples']} samples,"
               f" offset sigma {spreads['offset_sigma_uv']:.1f} uV over {spreads['offset_samples']} samples")
+        print(f"bank: offsets before and after CDS correlate with r = {spreads['offset_correlation']:.3f}"
+              f" over {spreads['correlation_samples']} samples")
 
         # run every column and read its test rows as the tester does
         run_dir = Path(arguments.run_dir)

@@ -57,6 +57,42 @@ def test_short_or_garbled_samples_are_refused(case, message):
         bank_records.read_samples(CASES / case, "column_match", "gain")
 
 
+def test_offset_correlation_known_answer():
+    # after CDS 400 uV in samples 1-15 and -200 uV in 16-30, about their mean +-300 uV; before CDS
+    # 2000, 1000 and 0 uV in samples 1-10, 11-20 and 21-30, about their mean +-1000 uV or 0; the
+    # products sum to 6e6, the squares to 2.7e6 and 2e7, so r = 6e6 / sqrt(5.4e13) = sqrt(2/3)
+    print("offsets before and after CDS of the run's 30 samples")
+    before = bank_records.read_samples(CASES / "run", *bank_records.BEFORE_FIGURE)
+    after = bank_records.read_samples(CASES / "run", *bank_records.OFFSET_FIGURE)
+    assert (before[10], before[11], before[21]) == (2000.0, 1000.0, 0.0)
+    assert bank_records.offset_correlation(before, after) == pytest.approx(math.sqrt(2 / 3), rel=1e-12)
+
+    # the sign follows the offsets after CDS
+    negated = {number: -value for number, value in after.items()}
+    assert bank_records.offset_correlation(before, negated) == pytest.approx(-math.sqrt(2 / 3), rel=1e-12)
+
+
+@pytest.mark.parametrize("case, message", [("short", "29 mismatch samples of offset_before_uv at tt, 30 are needed"),
+                                           ("garbled", "tt_sample_17: post.log: offset_before_uv is not a number")])
+def test_short_or_garbled_offsets_before_cds_are_refused(case, message):
+    print(f"{case}: the offsets before CDS are refused")
+    with pytest.raises(MeasurementError, match=message):
+        bank_records.read_samples(CASES / case, *bank_records.BEFORE_FIGURE)
+
+
+def test_offset_correlation_refuses_unpaired_or_flat_samples():
+    after = {number: float(number) for number in range(1, 31)}
+    with pytest.raises(MeasurementError, match="not of the same samples"):
+        bank_records.offset_correlation({number: 1.0 for number in range(2, 32)}, after)
+    with pytest.raises(MeasurementError, match="29 samples"):
+        bank_records.offset_correlation({number: float(number) for number in range(1, 30)},
+                                        {number: 1.0 for number in range(1, 30)})
+    with pytest.raises(MeasurementError, match="same in every sample"):
+        bank_records.offset_correlation({number: 5.0 for number in range(1, 31)}, after)
+    with pytest.raises(MeasurementError, match="not finite"):
+        bank_records.offset_correlation({**after, 7: math.nan}, after)
+
+
 def test_spread_needs_thirty_finite_samples():
     with pytest.raises(MeasurementError, match="29 samples of the gain"):
         bank_records.spread_figures([4.0] * 29, [0.0] * 30)
@@ -178,7 +214,8 @@ def test_report_writes_a_missed_record_down():
     parameters = read_parameters(CASES / "model_parameters.json")
     profile = bank_records.profile_verdict(profile_outputs(2.0), 4.0, 500e-6, spreads())
     figures = {"gain_samples": 30, "gain_mean": 4.0, "gain_sigma_over_mean": 1e-3, "offset_samples": 30,
-               "offset_mean_uv": 100.0, "offset_sigma_uv": 300.0}
+               "offset_mean_uv": 100.0, "offset_sigma_uv": 300.0, "offset_correlation": 0.8165,
+               "correlation_samples": 30}
     bank = {"failed": [7], "nominal_gain": 4,
             "columns": {7: {"gain_test": 4.05, "offset_in_mv": 0.3, "failures": ["gain_test outside 3.96 to 4.04"]}},
             "spread": {"columns": 1000, "gain_sigma_over_mean": 1e-3, "offset_in_sigma_mv": 0.3,
@@ -194,4 +231,5 @@ def test_report_writes_a_missed_record_down():
     assert "7       4.050000   0.3000        gain_test outside 3.96 to 4.04" in text
     assert "not compared with signoff's own" in text
     assert "missed" in text
+    assert "correlation coefficient of 0.817" in " ".join(text.split())
     assert "gain farthest from 4" in text

@@ -9,6 +9,10 @@
 .include benches/models/bank_fixture.sp
 .include benches/models/gain_pins.sp
 
+* gain mode of the run
+.param gain=4
+.csparam gain={gain}
+
 * row timing
 * Rows of 8 reset and 20 signal clocks at 20 MHz are 32 clocks, which leave
 * 1 us to settle. The first row starts once the groups' bias lines have
@@ -31,7 +35,7 @@ vfd_dark fd_dark 0 dc 2.6
 
 xfixture fd fd_dark avdd dvdd pixel_supply vref vta vtb
 + col_near vout_near col_dark vout_dark col_far vout_far ph_rst ph_col ph_ta ph_tb sample
-+ bank_row_fixture t0={t0} reset_clocks={reset_clocks} signal_clocks={signal_clocks}
++ bank_row_fixture t0={t0} reset_clocks={reset_clocks} signal_clocks={signal_clocks} gain={gain}
 
 * save rows 0 and 1
 .tran 20n {t0 + 2*trow + 50n} {t0 - 100n}
@@ -49,6 +53,7 @@ wrdata bank_step.dat v(vout_near) v(vout_far) v(vout_dark) v(col_near) v(col_far
 + v(ph_rst) v(sample) v(xfixture.xbank.pix_near) v(xfixture.xbank.pix_far) v(avdd) v(dvdd)
 + vavdd#branch vdvdd#branch v.xfixture.xbank.vnear_avdd#branch v.xfixture.xbank.vfar_avdd#branch
 + v.xfixture.xbank.vdark_avdd#branch v.xfixture.xbank.vbias_avdd#branch v.xfixture.xbank.vg1_avdd#branch
+echo nominal_gain = $&gain
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

@@ -9,6 +9,10 @@
 .include benches/models/bank_fixture.sp
 .include benches/models/gain_pins.sp
 
+* gain mode of the run
+.param gain=4
+.csparam gain={gain}
+
 * rows
 * Row 0 is a normal row with no signal and row 1 a normal row in which every
 * column falls by about 0.25 V. Row 2 is the test zero and row 3 the test
@@ -31,7 +35,7 @@ vfd fd 0 pwl(0 2.6 {t0+trow+ttransfer} 2.6 {t0+trow+ttransfer+tedge} {2.6-drop}
 
 xfixture fd avdd dvdd pixel_supply vref vta vtb
 + col_near vout_near col_dark vout_dark col_far vout_far ph_rst ph_col ph_ta ph_tb sample
-+ bank_test_fixture t0={t0} reset_clocks={reset_clocks} signal_clocks={signal_clocks}
++ bank_test_fixture t0={t0} reset_clocks={reset_clocks} signal_clocks={signal_clocks} gain={gain}
 
 * save rows 0 to 3
 .tran 20n {t0 + 4*trow + 100n} {t0 - 100n}
@@ -45,6 +49,7 @@ save v(vout_near) v(vout_far) v(vout_dark) v(col_near) v(col_far) v(col_dark) v(
 run
 wrdata bank_test.dat v(vout_near) v(vout_far) v(vout_dark) v(col_near) v(col_far) v(col_dark) v(ph_rst)
 + v(sample) v(vta) v(vtb) v(vref) v(ph_tb) v.xfixture.xvtb.vlevel#branch
+echo nominal_gain = $&gain
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

@@ -7,6 +7,10 @@
 .include benches/models/references.sp
 .include benches/models/gain_pins.sp
 
+* gain mode of the run
+.param gain=4
+.csparam gain={gain}
+
 * timing
 * The supplies start at their level, but the bench levels rise over their
 * first 100 ns, and the column line takes about 500 ns to recover from the
@@ -47,7 +51,7 @@ xother_groups other other 0 0 sg13_hv_nmos w=22u l=2u ng=2 m=15
 * column and next stage
 xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn vrp
 + homogain_column
-xgain gain1 gain0 0 gain_pins gain=4
+xgain gain1 gain0 0 gain_pins gain={gain}
 xnext vout 0 next_stage
 
 .tran 1n {tstop}
@@ -59,6 +63,7 @@ set numdgt=12
 save v(vout) v(col) v(vref) v(ph_rst)
 run
 wrdata column_offset.dat v(vout) v(col) v(vref) v(ph_rst)
+echo nominal_gain = $&gain
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

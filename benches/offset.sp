@@ -8,6 +8,10 @@
 .include benches/models/source_fixture.sp
 .include benches/models/gain_pins.sp
 
+* gain mode of the run
+.param gain=4
+.csparam gain={gain}
+
 * One row after power-up, with the pixel held at its reset level.
 .param t0=1012.5n trow=2.6u
 
@@ -19,7 +23,7 @@ vdvdd dvdd 0 dc {vdig} pwl(0 0 100n {vdig})
 vfd fd 0 dc 2.6
 
 xfixture fd avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb sample source_fixture
-+ t0={t0} reset_clocks=24 signal_clocks=24
++ t0={t0} reset_clocks=24 signal_clocks=24 gain={gain}
 
 .tran 5n {t0 + trow} {t0}
 
@@ -30,6 +34,7 @@ set numdgt=12
 save v(vout) v(col) v(vref) v(ph_rst) v(sample)
 run
 wrdata offset.dat v(vout) v(col) v(vref) v(ph_rst) v(sample)
+echo nominal_gain = $&gain
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

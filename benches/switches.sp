@@ -2,6 +2,7 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/models/references.sp
+.include benches/models/gain_pins.sp
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -27,9 +28,12 @@ xdrv_tb 0 s_tb s_tb_b dvdd avdd 0 phase_driver
 vcol col 0 dc 1.4
 vta vta col dc 0.05
 xvtb vtb 0 reference_level level=1.25
+xvref vref 0 reference_level level=1.2
 vsn sn 0 dc 1.25
 vvout vout 0 dc 1.2
-xcds col vta vtb sn vout s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b avdd 0 cds_stage
+xcds col vta vtb sn vout vref s_rst s_rst_b s_col s_col_b s_ta s_ta_b s_tb s_tb_b gain1 gain0 dvdd avdd 0
++ cds_stage
+xgain gain1 gain0 0 gain_pins gain=4
 
 .control
 set numdgt=7

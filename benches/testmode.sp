@@ -8,6 +8,10 @@
 .include benches/models/row_fixture.sp
 .include benches/models/gain_pins.sp
 
+* gain mode of the run
+.param gain=4
+.csparam gain={gain}
+
 * rows
 * Row 0 has no signal and brings the channel out of power-up. Rows 1 and 2
 * are normal with column falls of about 50 mV and 250 mV, row 3 is the test
@@ -33,7 +37,7 @@ xrtest_en test_en_raw test_en 0 rsil w=1u l=5.86u
 xrtest_step test_step_raw test_step 0 rsil w=1u l=5.86u
 
 xfixture fd test_en test_step avdd dvdd avdd vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb
-+ sample busy row_fixture reset_clocks=24 signal_clocks=24
++ sample busy row_fixture reset_clocks=24 signal_clocks=24 gain={gain}
 
 * save rows 1 to 4
 .tran 5n {t0 + 5*trow + 50n} {t0 + trow}
@@ -50,6 +54,7 @@ wrdata testmode.dat v(vout) v(col) v(ph_rst) v(sample)
 meas tran vta_v avg v(vta)
 meas tran vtb_v avg v(vtb)
 meas tran vref_v avg v(vref)
+echo nominal_gain = $&gain
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

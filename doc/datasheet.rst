@@ -2,8 +2,9 @@ homogain-column datasheet
 =========================
 
 homogain is one column of a CMOS image-sensor readout on IHP SG13G2, a correlated-double-sampling
-(CDS) amplifier with a gain of 4. A switched-capacitor stage with Cs = 1 pF and Cf = 0.25 pF is
-built around a single-ended telescopic OTA whose NMOS and PMOS cascodes are each regulated by a
+(CDS) amplifier with a gain of 1, 2, 4 or 8, set by a two-bit gain pin. A switched-capacitor stage
+with Cs of 8 units of 125 fF and a Cf array of 8 such units in groups of 1, 1, 2 and 4 is built
+around a single-ended telescopic OTA whose NMOS and PMOS cascodes are each regulated by a
 booster amplifier, which raises the OTA's gain well above what the plain cascode gives. A
 beta-multiplier with an rsil resistor and a start-up circuit biases the channel, and four phase
 drivers turn the sequencer's 1.2 V phases into 3.3 V transmission-gate drives. You connect the
@@ -13,10 +14,13 @@ test-injection mode lets a production tester measure gain and offset without lig
 ::
 
     pixel (SF + column RC) ── COL ── S_COL ──┐
-    tester level VTA ─────────────── S_TA ──┼── BP ──┤├ Cs 1 pF ── SN ──┬──┤├ Cf 0.25 pF ──┬── VOUT ── next stage
-    tester level VTB ─────────────── S_TB ──┘                           ├───── S_RST ─────┤
+    tester level VTA ─────────────── S_TA ──┼── BP ──┤├ Cs 1 pF ── SN ──┬── SEL_k ──┤├ Cf_k ── CFB_k ──┬── VOUT_k ──┬── VOUT ── next stage
+    tester level VTB ─────────────── S_TB ──┘                           │  (groups k = a, b, c, d     └── REF_k ─── VREF
+                                                                        │   of 1, 1, 2, 4 units)                   │
+                                                                        ├───────────── S_RST ──────────────────────┤
                                                                         └── (-) ota (+) ── VREF 1.2 V
                                       booster_n on the NMOS cascode, booster_p on the PMOS cascode
+    GAIN1 GAIN0 ──> decoder ──> SEL_k;  S_RST ──> delay taps ──> REF_k, then VOUT_k of the selected groups
     bias: beta-multiplier, rsil, start-up ──> VBN VBP VCN VCP VRN VRP
     CLK ──> cds_sequencer ──> PH_RST PH_COL PH_TA PH_TB ──> phase_driver x4 ──> switch gates
 
@@ -59,6 +63,10 @@ Pins
      - in
      - DVDD logic
      - phases from the sequencer, high closes the switch
+   * - GAIN1, GAIN0
+     - in
+     - DVDD logic
+     - gain code 00, 01, 10 or 11 for a gain of 1, 2, 4 or 8, changed only between rows
    * - VOUT
      - out
      - 1.2 to 2.4 V
@@ -79,14 +87,21 @@ and rows that ask for both temperature ends run each corner at -20 C and at 85 C
 Operation
 ---------
 
+The gain pins select the Cf groups: Cs/Cf is 8 (group a), 4 (group c), 2 (group d) or 1 (every
+group). A selected group's top plates join SN through its selection switch, and an unselected
+group is parked with both plates at VREF. Change the gain pins only between rows, so that the next
+reset phase resets every selected unit.
+
 In the reset phase (PH_RST high) S_RST closes, so the OTA sits in unity feedback while Cs samples
-the column's reset level. S_RST then opens, the pixel transfers and the column falls by the signal.
-The charge moves onto Cf, so ::
+the column's reset level, and the output-side plates of the selected groups (CFB) sit at VREF, so
+Cf stores the OTA's offset Vos. About 2.5 ns after S_RST opens, CFB leaves VREF, and about 2.5 ns
+later it joins VOUT, so the two never overlap. These delays are derived in the column from S_RST.
+The pixel then transfers and the column falls by the signal, and the charge moves onto Cf, so ::
 
-   VOUT = VREF + Vos + 4 (Vcol,reset - Vcol,signal)
+   VOUT = VREF + G (Vcol,reset - Vcol,signal)
 
-The OTA offset Vos appears once at the output and is not multiplied by the gain. The output range of
-1.2 to 2.4 V takes a column fall of up to 0.3 V. With CLK at 20 MHz and reset and signal lengths of
+with G the selected gain. Vos cancels, and what remains is the charge that S_RST leaves on SN. At
+gain 4 the output range of 1.2 to 2.4 V takes a column fall of up to 0.3 V. With CLK at 20 MHz and reset and signal lengths of
 24 clocks, a row takes 52 clocks (2.6 us) and ends with the next stage's sample strobe. Between rows
 the signal-phase switch stays closed, so the input node never floats while VOUT matters.
 
@@ -120,7 +135,7 @@ the 1.2 V output range.
 Settling
 --------
 
-The settle testbench steps the output by 1 V and holds the signal phase for 5 us. The settling time
+The settle testbench steps the output by 1 V and holds the signal phase for 2 us. The settling time
 runs from the pixel's 50 % point to the last time that VOUT leaves a band of 0.1 % of the step
 around its value at the sample strobe, so the booster doublet's tail counts.
 
@@ -161,8 +176,10 @@ Noise
 The input-referred noise is an estimate from .noise plus kT/C, not a periodic noise analysis,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate
 adds in power the noise of the charge that the summing node keeps when S_RST opens, the signal
-phase's noise on the next stage's capacitor over the gain of 4, and the next stage's own kT/C where
-the .noise does not already hold it. Each term is counted once.
+phase's noise on the next stage's capacitor over the channel gain that the bench measures, and the
+next stage's own kT/C where the .noise does not already hold it. Each term is counted once. The
+summing node's charge counts Cs, the selected Cf, whose output-side plate sits at VREF in reset,
+and the parasitic Cp, @CSN_TOTAL@ pF at gain 4 against the 1.07 pF that the stage held before the array.
 
 .. image:: datasheet_noise.png
    :alt: noise contributors of both phases
@@ -174,8 +191,11 @@ Offset
 
 The offset is untrimmed. The offset testbench runs one row with no signal through the whole channel
 over fixed-seed mismatch samples at tt. Before CDS is the OTA's own offset in unity feedback,
-referred to the input as (1 + 4)/4 times VOUT - VREF at the end of the reset phase. After CDS is the
-row's output less VREF and 4 times the column's own difference, over 4. Both are input-referred.
+referred to the input as (1 + G)/G times VOUT - VREF at the end of the reset phase, which is what a
+stage without the offset-storing reset would carry. After CDS is the row's output less VREF and G
+times the column's own difference, over G. Both are input-referred, at the gain G of the run (4).
+Because Cf stores the OTA's offset in reset, the offset after CDS is the charge that S_RST leaves
+on SN, and it no longer follows the offset before CDS.
 
 .. image:: datasheet_offset.png
    :alt: histograms of the offset before and after CDS

@@ -237,3 +237,52 @@ Operating point of the full bank
   noiseless bench paths join VOUT to SN for the first 3 us. An ideal switch
   stopped the transient where it opened, so the paths are smooth
   conductances, below 1e-14 S when the transient ends (bank_noise).
+
+Offset after CDS carried the OTA's offset
+  With S_RST shorting Cf in reset, the output returned to VREF plus the
+  OTA's offset, so the column offset after CDS spread as the OTA's own:
+  576 uV sigma input-referred over 30 samples at tt, against the bank's
+  0.5 mV row, with a correlation of 0.999 against the offset before CDS.
+  Cf is now an array whose output-side plates sit at VREF in reset and
+  move to VOUT once S_RST is open, so Cf stores the offset and only S_RST's
+  charge injection remains (column_offset at tt, 30 samples).
+
+Operating point stalled by the break-before-make pair
+  The first array took its CFB phases from a cross-coupled NOR pair, which
+  holds two states whenever both inputs sit low. Newton iteration, gmin
+  stepping and source stepping all failed on the column in 7 of 30
+  mismatch samples at tt, and on the channel at gain 1. With the pair
+  replaced by bench phases, every sample converged. The phases now decode
+  three taps of a delay line without feedback: the VREF switches follow
+  the first tap and the VOUT switches wait for the first and the third, so
+  the two never overlap by the middle tap's delay (column_offset and
+  gain_modes at tt).
+
+Tester record that is not text
+  A record beginning with the bytes ff fe stopped the tester procedure with
+  a UnicodeDecodeError and its traceback. A record that cannot be decoded
+  is now refused with one line that names the file, as a garbled number is
+  (tests/cases/tester/utf16.txt).
+
+Bank transients crawling at slow and -20 C
+  With the array's logic in every column, the bank's step bench had not
+  finished after 30 minutes at slow, its 100 ns start-up took 1,623 CPU s
+  there against 230 s at tt, and the model's step bench and the 100 us
+  start-up of the single channel stopped on a timestep too small. gmin
+  stepping failed at every try, and the kit's MOS there leave nodes that
+  only off channels join all but floating. Every bench now runs with
+  SPICE's usual 1e-12 S from each node to ground (rshunt), which gives
+  554 CPU s for bank_step and 217 s for bank_startup at slow (development
+  runs of the same decks). At SN it leaks 1.2 pA, a few microvolts at the
+  output over a signal phase.
+
+Offset after CDS moving with AVDD
+  The first array left the offset after CDS at -0.3 mV at slow and 1.3 mV
+  at fast, and it moved 0.9 mV at fast when AVDD fell from 3.6 to 3.4 V,
+  because S_RST's NMOS charge grows with its gate swing while its PMOS's
+  does not, and Cf now keeps what S_RST leaves on SN. The near and far
+  columns of the bank open S_RST on rails that differ by their bounce, so
+  the near-far offset reached 499 uV at fast against the 500 uV row.
+  Half-size dummies on SN, switched the other way, leave 0.16 to 0.19 mV
+  over the corners and 0.1 mV of change for the same 0.2 V (offset at
+  every corner, development runs of the sensitivity).

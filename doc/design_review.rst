@@ -10,8 +10,9 @@ was eased to close a finding. R1 to R9 come from the first round, S1 and S2
 from the second, R10, R11, T1 and T2 from the reading of the landed
 channel and of the plan for the drawn OTA, and T3 to T5 from the reading of
 the plan for the model and its logic bench. B2 to B5 come from the reading
-of the plan for the column bank. The crossing runs (doc/crossings.rst) found
-no further case.
+of the plan for the column bank, and C1, C3 to C5, M1, M2 and M5 from the
+reading of the landed bank and of the plan for the modes. The crossing runs
+(doc/crossings.rst) found no further case.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,9 @@ no further case.
        with every phase low floats BP and moves VOUT by 12 to 20 mV.
      - risks settling
      - The sequencer takes programmable reset and signal lengths, the
-       settle bench holds the signal phase for 5 us, and the signal-phase
-       switch stays closed between rows.
+       settle bench holds the signal phase for 2 us (its final value lies
+       within 50 uV of a 5 us hold's at tt), and the signal-phase switch
+       stays closed between rows.
      - settle; the sequencer testbench case with a 100-clock signal phase
    * - R3
      - The settling budget left out the bench column. An 8 uA sink slews
@@ -238,3 +240,70 @@ no further case.
        counts the VREF source and its decoupling. The bank has no test-level
        buffer, so no buffer offset enters the test step.
      - bank_noise, bank_step, bank_test
+   * - C1
+     - The CDS stage did not cancel its OTA's offset. S_RST shorted Cf in
+       reset, so VOUT = VREF + Vos + 4 (Vreset - Vsignal), and over 30
+       samples the offset after CDS followed the offset before it with a
+       correlation of 0.999: 576 uV sigma input-referred against the
+       bank's 0.5 mV row.
+     - fails column_offset_spread
+     - Cf is an array of 8 units whose output-side plates (CFB) sit at
+       VREF in reset and move to VOUT once S_RST is open, break before
+       make, from taps of a delay line in the column. Cf stores the offset,
+       and half-size dummies on SN take back most of S_RST's charge.
+     - column_offset (@C1_SPREAD@ uV sigma over 30 samples at tt, with a
+       correlation of @C1_CORR@ against the offset before CDS); offset
+   * - C3
+     - CI left too little room for the modes and the drawn column. The
+       landed commit's .ci/run took 24.5 minutes and 150 CPU minutes on a
+       machine of the same kind, and settle, ramp, the model's transistor
+       ramp, bank_step and bank_startup were most of it.
+     - costs CI time
+     - settle, offset and the model's ramp take their phases from bench
+       sources in the sequencer's timing through the same kit buffers,
+       settle holds its signal phase for 2 us instead of 5, and the gain of
+       each mode comes from an operating point and an AC run.
+     - the CI log and each bench's cpu_s (README.md, CI time)
+   * - C4
+     - The tester procedure stopped with a traceback on a record that is
+       not text: the bytes ff fe at its start raised UnicodeDecodeError.
+     - bad input not refused cleanly
+     - A record that cannot be decoded is refused with one line that names
+       the file.
+     - tests/cases/tester/utf16.txt in the tester's unit tests
+   * - C5
+     - The bank's near-far offset missed its row off the corners. At ff,
+       3.0 V, -20 C with DVDD at 1.32 V the far column's offset after CDS
+       differed from the near one's by 541 uV against 500 uV, while the
+       table's corners gave at most 415 uV.
+     - fails bank_offset_match off the corners
+     - The dummies on SN cut the offset's dependence on the rail that S_RST
+       opens on about ninefold (offset at fast, 3.6 V against 3.4 V), and
+       bank_step joins the crossing table, with ff, 3.0 V, -20 C among its
+       corners.
+     - bank_step at every corner and in doc/crossings.rst (@C5_WORST@)
+   * - M1
+     - An array that keeps idle units on SN would cost the gain-4 rows: 6
+       idle units at gain 4 lower beta from 0.19 to 0.12 and raise the
+       reset sample from 1.32 to 2.07 pF.
+     - costs locked rows' margin
+     - Each group has a selection switch at SN that changes only between
+       rows, and an unselected group is parked at VREF on both plates.
+     - settle (@M1_SETTLE@ ns at slow and 85 C) and noise (@M1_NOISE@ uV)
+       at gain 4 on the array; gain_modes at every corner
+   * - M2
+     - The noise estimate divided by a fixed gain of 4, and its reset
+       probe assumed Cf shorted. offset.py and the tester held the same 4.
+     - misreads noise per gain
+     - Each term is referred by the gain that its bench measures, the
+       reset probe counts the charge on Cs, on the selected Cf and on Cp,
+       and the offset, bank and tester figures take the gain of the row
+       they read.
+     - noise, bank_noise; unit tests at gains 1 and 8
+   * - M5
+     - The array might double every transient's cost. It brings the column
+       from 107 to 205 MOS, 106 of them in the CDS stage.
+     - costs CI time
+     - One channel transient with the array was timed at one corner before
+       any row was added, and the benches moved to bench sources first.
+     - the CI log and each bench's cpu_s (README.md, CI time)

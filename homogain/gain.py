@@ -15,3 +15,24 @@ def read_nominal_gain(run_dir):
     if value not in GAINS:
         raise MeasurementError(f"run.log: nominal_gain is {value:g}, not one of {', '.join(map(str, GAINS))}")
     return int(value)
+
+
+def gain_mode_figures(gains):
+    """Return each mode's gain and the worst error against its nominal, in percent.
+
+    gains maps every nominal gain of GAINS to the closed-loop gain measured in that mode.
+    """
+    missing = [nominal for nominal in GAINS if nominal not in gains]
+    if missing:
+        raise MeasurementError(f"no gain measured at gain {', '.join(map(str, missing))}")
+    figures = {f"gain_{nominal}": gains[nominal] for nominal in GAINS}
+    errors = [100 * abs(gains[nominal] / nominal - 1) for nominal in GAINS]
+    figures["gain_error_pct"] = max(errors)
+    return figures
+
+
+def measure_gain_modes(run_dir):
+    log = Path(run_dir) / "run.log"
+    names = [f"gain_{nominal}" for nominal in GAINS]
+    values = read_scalars(log, names)
+    return gain_mode_figures({nominal: values[f"gain_{nominal}"] for nominal in GAINS})

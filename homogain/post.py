@@ -6,6 +6,7 @@ import sys
 from homogain.bank import measure_bank_dc, measure_bank_startup, measure_bank_step, measure_bank_test
 from homogain.bank_noise import ESTIMATE_NOTE as BANK_NOISE_NOTE, measure_bank_noise
 from homogain.column_offset import measure_column_offset
+from homogain.gain import measure_gain_modes
 from homogain.noise import ESTIMATE_NOTE, measure_noise
 from homogain.offset import measure_offset
 from homogain.ramp import measure_ramp
@@ -16,7 +17,7 @@ from homogain.table import MeasurementError
 from homogain.testmode import measure_testmode
 
 BENCHES = ("ramp", "settle", "loop", "boost_loops", "boost_loops_cds", "noise", "startup", "testmode", "offset",
-           "column_offset", "bank_step", "bank_dc",
+           "column_offset", "gain_modes", "bank_step", "bank_dc",
            "bank_startup", "bank_test", "bank_noise")
 USAGE = "usage: python3 -m homogain.post " + "|".join(BENCHES)
 
@@ -41,7 +42,8 @@ def run(bench, run_dir):
                 "boost_loops": measure_boost_loops,
                 "boost_loops_cds": measure_boost_loops_cds, "startup": measure_startup,
                 "testmode": measure_testmode, "offset": measure_offset,
-                "column_offset": measure_column_offset, "bank_step": measure_bank_step,
+                "column_offset": measure_column_offset,
+                "gain_modes": measure_gain_modes, "bank_step": measure_bank_step,
                 "bank_dc": measure_bank_dc, "bank_startup": measure_bank_startup,
                 "bank_test": measure_bank_test}
     return measures[bench](run_dir), []

@@ -31,11 +31,19 @@ xcfd4 top_d cfb_d cap_cmim w=9.075u l=9.075u
 * S_RST, SN to VOUT
 * It conducts only at VREF (1.2 V): 570 ohm at tt and 980 ohm at ss and 85 C, so
 * its pole with the 1.3 pF at SN stays above 120 MHz, far above the reset loop.
-* The PMOS is 3.5 times the NMOS so that their channel charges cancel on SN to
-* within 0.8 fC at every corner (3 mV at VOUT). Junction leakage into SN is
-* 20 pA at ff and 85 C, 0.4 mV at VOUT over a 5 us signal phase.
+* The PMOS is 3.5 times the NMOS so that their channel charges roughly
+* cancel. Junction leakage into SN is 20 pA at ff and 85 C, 0.4 mV at VOUT
+* over a 5 us signal phase.
 xmrn sn s_rst vout avss sg13_hv_nmos w=4u l=0.45u ng=2
 xmrp sn s_rst_b vout avdd sg13_hv_pmos w=14u l=0.4u ng=2
+
+* S_RST's dummies on SN
+* Cf keeps whatever charge S_RST leaves on SN, and the NMOS's share grows
+* with AVDD while the PMOS's does not, so the balance alone left -0.3 to
+* 1.3 mV at the input over the corners. Half-size dummies, switched the
+* other way, take back SN's half of each channel's charge.
+xmrnd sn s_rst_b sn avss sg13_hv_nmos w=2u l=0.45u ng=2
+xmrpd sn s_rst sn avdd sg13_hv_pmos w=7u l=0.4u ng=2
 
 * S_COL, COL to BP
 * At most 530 ohm over 1.1 to 1.7 V at ss and 85 C, a tenth of the column's 5 kohm.
@@ -91,30 +99,33 @@ xmsaj sel_a_b sel_a avdd avdd sg13_hv_pmos w=2u l=0.4u
 
 * Delay the end of reset
 * CFB must leave VREF only once S_RST is open, or the charge of its switch
-* reaches SN through S_RST. Two slow inverters hold it back by about 2 ns.
+* reaches SN through S_RST. Three slow inverters give taps about 1 ns apart.
 xmd1n rst_d1 s_rst avss avss sg13_hv_nmos w=0.5u l=3u
 xmd1p rst_d1 s_rst avdd avdd sg13_hv_pmos w=0.5u l=2u
 xmd2n rst_d2 rst_d1 avss avss sg13_hv_nmos w=0.5u l=3u
 xmd2p rst_d2 rst_d1 avdd avdd sg13_hv_pmos w=0.5u l=2u
+xmd3n rst_d3 rst_d2 avss avss sg13_hv_nmos w=0.5u l=3u
+xmd3p rst_d3 rst_d2 avdd avdd sg13_hv_pmos w=0.5u l=2u
 
 * Move CFB between VREF and VOUT, break before make
-* Each NOR waits for the other phase's line, so CFB never joins VREF to VOUT.
+* VREF follows the earlier tap and VOUT waits for both, so the two never
+* overlap by the middle tap's delay. The gates decode the taps without
+* feedback, because a cross-coupled pair held two states that stalled the
+* operating point.
 xmron1 ref_x rst_d1 avss avss sg13_hv_nmos w=1u l=0.45u
-xmron2 ref_x phi_out avss avss sg13_hv_nmos w=1u l=0.45u
+xmron2 ref_x rst_d3 avss avss sg13_hv_nmos w=1u l=0.45u
 xmrop1 rox rst_d1 avdd avdd sg13_hv_pmos w=2u l=0.4u
-xmrop2 ref_x phi_out rox avdd sg13_hv_pmos w=2u l=0.4u
+xmrop2 ref_x rst_d3 rox avdd sg13_hv_pmos w=2u l=0.4u
 xmri1n phi_ref_b ref_x avss avss sg13_hv_nmos w=1u l=0.45u
 xmri1p phi_ref_b ref_x avdd avdd sg13_hv_pmos w=2u l=0.4u
 xmri2n phi_ref phi_ref_b avss avss sg13_hv_nmos w=2u l=0.45u
 xmri2p phi_ref phi_ref_b avdd avdd sg13_hv_pmos w=4u l=0.4u
-xmoun1 out_x rst_d2 avss avss sg13_hv_nmos w=1u l=0.45u
-xmoun2 out_x phi_ref avss avss sg13_hv_nmos w=1u l=0.45u
-xmoup1 oux rst_d2 avdd avdd sg13_hv_pmos w=2u l=0.4u
-xmoup2 out_x phi_ref oux avdd sg13_hv_pmos w=2u l=0.4u
-xmoi1n phi_out_b out_x avss avss sg13_hv_nmos w=1u l=0.45u
-xmoi1p phi_out_b out_x avdd avdd sg13_hv_pmos w=2u l=0.4u
-xmoi2n phi_out phi_out_b avss avss sg13_hv_nmos w=1u l=0.45u
-xmoi2p phi_out phi_out_b avdd avdd sg13_hv_pmos w=2u l=0.4u
+xmoun1 out_x rst_d1 oux avss sg13_hv_nmos w=2u l=0.45u
+xmoun2 oux rst_d3 avss avss sg13_hv_nmos w=2u l=0.45u
+xmoup1 out_x rst_d1 avdd avdd sg13_hv_pmos w=2u l=0.4u
+xmoup2 out_x rst_d3 avdd avdd sg13_hv_pmos w=2u l=0.4u
+xmoin phi_out out_x avss avss sg13_hv_nmos w=1u l=0.45u
+xmoip phi_out out_x avdd avdd sg13_hv_pmos w=2u l=0.4u
 
 * Group a, 1 unit
 xsa top_a sel_a sn avss sg13_hv_nmos w=2u l=0.45u                ; static, SN sits near VREF

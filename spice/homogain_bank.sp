@@ -55,6 +55,8 @@ x7 dark far avss row_segment rsh={rsh} tc={tc} width={width} length={pitch} cpu=
 * DVDD, VREF, VTA, VTB: TopMetal1, 10 um, 0.2 fF/um
 * phases: Metal3, 4 um, 103 mohm/sq at most, 3500 ppm/K, 0.2 fF/um
 * group current lines: Metal3, 0.5 um, 0.08 fF/um
+* The gain lines carry no ladder. They are static between rows and drive
+* only gates, so no current flows along them.
 .param pitch=20u
 .param rsh_tm2=14.5m tc_tm2=3.8e-3 rsh_tm1=21m tc_tm1=3.7e-3 rsh_mx=103m tc_mx=3.5e-3
 

@@ -1,8 +1,8 @@
 # homogain-column
 
 homogain is a column correlated-double-sampling (CDS) amplifier for a CMOS
-image-sensor readout on IHP SG13G2. A switched-capacitor stage with a gain of 4
-is built around a single-ended telescopic OTA whose two cascodes are regulated by
+image-sensor readout on IHP SG13G2. A switched-capacitor stage with a gain of 1,
+2, 4 or 8, set by a two-bit gain pin, is built around a single-ended telescopic OTA whose two cascodes are regulated by
 booster amplifiers. A beta-multiplier with an rsil resistor and a start-up circuit
 biases the channel, four phase drivers turn the sequencer's 1.2 V phases into
 3.3 V transmission-gate drives, and a test-injection mode lets a production
@@ -13,23 +13,32 @@ generator and the reference and test levels along the row.
 
 ```
  pixel (SF + column RC) ── COL ── S_COL ──┐
- tester level VTA ─────────────── S_TA ──┼── BP ──┤├ Cs 1 pF ── SN ──┬──┤├ Cf 0.25 pF ──┬── VOUT ── next stage
- tester level VTB ─────────────── S_TB ──┘                           ├───── S_RST ─────┤
+ tester level VTA ─────────────── S_TA ──┼── BP ──┤├ Cs 1 pF ── SN ──┬── SEL_k ──┤├ Cf_k ── CFB_k ──┬── VOUT_k ──┬── VOUT ── next stage
+ tester level VTB ─────────────── S_TB ──┘                           │  (groups k = a, b, c, d     └── REF_k ─── VREF
+                                                                     │   of 1, 1, 2, 4 units)                   │
+                                                                     ├───────────── S_RST ──────────────────────┤
                                                                      └── (-) ota (+) ── VREF 1.2 V
                                    booster_n on the NMOS cascode, booster_p on the PMOS cascode
  bias: beta-multiplier, rsil, start-up ──> VBN VBP VCN VCP VRN VRP
  CLK ──> cds_sequencer ──> PH_RST PH_COL PH_TA PH_TB ──> phase_driver x4 ──> switch gates
+ GAIN1 GAIN0 ──> decoder ──> SEL_k;  S_RST ──> delay taps ──> REF_k, then VOUT_k of the selected groups
 
  bank: bank_bias ── 16 group currents ──> group_bias ──> 32 x homogain_column, 16 groups
        AVDD, AVSS, DVDD, VREF, VTA, VTB and the four phase lines run along the 10.24 mm row
 ```
 
-In the reset phase S_RST closes, so the OTA sits in unity feedback while Cs
-samples the column's reset level. When the pixel transfers, the column falls by
-the signal and the charge moves onto Cf, so VOUT = VREF + Vos + 4 (Vreset -
-Vsignal). The OTA offset appears once at the output and is not multiplied by the
-gain. In test mode S_COL stays open and S_TA and S_TB place the two tester
-levels onto Cs.
+Cs is 8 units of 125 fF and Cf an array of 8 such units in groups of 1, 1, 2
+and 4. The gain pins select the groups (Cs/Cf = 8, 4, 2 or 1), and an unselected
+group is parked with both plates at VREF. In the reset phase S_RST closes, so
+the OTA sits in unity feedback while Cs samples the column's reset level, and
+the selected groups' output-side plates (CFB) sit at VREF, so Cf stores the
+OTA's offset. A few nanoseconds after S_RST opens, CFB moves from VREF to VOUT,
+break before make, from delay taps in the column. When the pixel transfers, the
+column falls by the signal and the charge moves onto Cf, so VOUT = VREF + G
+(Vreset - Vsignal). The offset cancels, and what remains is the charge that
+S_RST leaves on the summing node. In test mode S_COL stays open and S_TA and
+S_TB place the two tester levels onto Cs. Every row of the specification is
+judged at gain 4.
 
 ## Results
 
@@ -229,10 +238,10 @@ list.
 
 | folder | contents |
 |---|---|
-| spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp, phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp; for the bank, homogain_column.sp (one column without a bias generator), bank_bias.sp (bank_bias and the group regenerator group_bias) and homogain_bank.sp (the bank of the testbenches, with its rail and line ladders) |
-| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bank held for its noise testbench in benches/bank_noise/, the bench models (pixel, next stage, reference and tester levels, co-simulated sequencer, the channel held in one phase, the three servoed OTAs, the bank's fixtures and row phases, and the generated lumped columns) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
+| spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp (Cs, the Cf array with its switches, gain decoder and CFB timing, and the input switches), phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp; for the bank, homogain_column.sp (one column without a bias generator), bank_bias.sp (bank_bias and the group regenerator group_bias) and homogain_bank.sp (the bank of the testbenches, with its rail and line ladders) |
+| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bank held for its noise testbench in benches/bank_noise/, the bench models (pixel, next stage, reference and tester levels, the gain pins, co-simulated sequencer, bench-source phases of the channel, the channel held in one phase, the three servoed OTAs, the bank's fixtures and row phases, and the generated lumped columns) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
 | layout/ | the drawing script of the three OTA cells (draw_ota.py, one module a cell, primitives.py), the project's own rule measurement rule_check.py and the picture script plot_cells.py |
-| homogain/ | the measurements (gain and INL, settling, phase margin, noise sum, start-up, offset, the bank's figures and row noise), the model benches and records, the bank records, the tester procedure and the datasheet generator |
+| homogain/ | the measurements (gain and INL, the gain of each mode, settling, phase margin, noise sum, start-up, offset, the bank's figures and row noise), the model benches and records, the bank records, the tester procedure and the datasheet generator |
 | model/ | the channel's real-number model |
 | rtl/, tb/ | the sequencer, its testbench, the logic bench around the model, the model's replay bench and the shim that ngspice's d_cosim runs |
 | flow/ | the sequencer's OpenROAD configuration, constraints, flow script and picture script |

@@ -9,6 +9,7 @@
 .include benches/models/gain_pins.sp
 
 .param tramp=100n
+.csparam tramp={tramp}
 
 * supplies, levels and phases, ramped from zero together
 * S_RST and S_COL are closed from the logic rail, as the sequencer holds
@@ -45,6 +46,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v.xbank.vfar_avdd#branch v.xbank.vnear_avdd#branch v(vout_far) v(ramp_length)
+* On the fast ramp, SPICE's usual 1e-12 S from every node to ground. Without
+* it the fast ramp crawls at slow and -20 C, where nodes that only off
+* channels join are all but floating (doc/design_notes.rst, Bank transients
+* crawling). On the slow ramp it stops the run with a time step too small
+* where the phase drivers' latches flip, so that ramp runs without it.
+if tramp < 10e-6
+  option rshunt=1e12
+end
 run
 wrdata bank_startup.dat v.xbank.vfar_avdd#branch v.xbank.vnear_avdd#branch v(vout_far)
 let t_ramp_end = v(ramp_length)[0]

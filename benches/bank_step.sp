@@ -9,6 +9,11 @@
 .include benches/models/bank_fixture.sp
 .include benches/models/gain_pins.sp
 
+* SPICE's usual 1e-12 S from every node to ground. Without it this
+* transient stalls at slow and -20 C, where nodes that only off channels
+* join are all but floating (doc/design_notes.rst, Bank transients crawling).
+.option rshunt=1e12
+
 * gain mode of the run
 .param gain=4
 .csparam gain={gain}

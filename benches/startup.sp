@@ -6,6 +6,11 @@
 .include benches/models/references.sp
 .include benches/models/gain_pins.sp
 
+* SPICE's usual 1e-12 S from every node to ground. Without it this
+* transient stalls at slow and -20 C, where nodes that only off channels
+* join are all but floating (doc/design_notes.rst, Bank transients crawling).
+.option rshunt=1e12
+
 .param tramp=100n
 
 * supplies, ramped from zero in the transient

@@ -270,11 +270,13 @@ Bank transients crawling at slow and -20 C
   there against 230 s at tt, and the model's step bench and the 100 us
   start-up of the single channel stopped on a timestep too small. gmin
   stepping failed at every try, and the kit's MOS there leave nodes that
-  only off channels join all but floating. Every bench now runs with
+  only off channels join all but floating. These four decks now set
   SPICE's usual 1e-12 S from each node to ground (rshunt), which gives
   554 CPU s for bank_step and 217 s for bank_startup at slow (development
   runs of the same decks). At SN it leaks 1.2 pA, a few microvolts at the
-  output over a signal phase.
+  output over a signal phase. Set for every bench at first, it stopped the
+  operating point of gain 8 in the 1 Gohm loop of gain_modes at tt and
+  slow, so it stands only in the decks that need it.
 
 Offset after CDS moving with AVDD
   The first array left the offset after CDS at -0.3 mV at slow and 1.3 mV

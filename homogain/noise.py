@@ -1,5 +1,6 @@
 """Input-referred noise estimate"""
 
+import bisect
 import math
 from pathlib import Path
 
@@ -63,14 +64,25 @@ def read_parts(path):
         raise MeasurementError(f"{path.name}: no device lines")
 
     # keep the sub-components, whose names extend a device's name
-    names = {name for name, _ in lines}
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    # A bank's plot has tens of thousands of lines, so both look-ups go by
+    # sorted order and by the name's own underscores, not by pairs of names.
+    names = sorted({name for name, _ in lines})
+    devices = set()
+    for name in names:
+        after = bisect.bisect_left(names, name + "_")
+        if after < len(names) and names[after].startswith(name + "_"):
+            devices.add(name)
     powers = {}
     for name, value in lines:
         if name in devices:
             continue
-        device = max((candidate for candidate in devices if name.startswith(candidate + "_")),
-                     key=len, default=name)
+        device = name
+        cut = name.rfind("_")
+        while cut > 0:
+            if name[:cut] in devices:
+                device = name[:cut]
+                break
+            cut = name.rfind("_", 0, cut)
         powers[device] = powers.get(device, 0.0) + value ** 2
 
     # strip the device-type letter

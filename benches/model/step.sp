@@ -7,6 +7,11 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/models/gain_pins.sp
 
+* SPICE's usual 1e-12 S from every node to ground. Without it this
+* transient stalls at slow and -20 C, where nodes that only off channels
+* join are all but floating (doc/design_notes.rst, Bank transients crawling).
+.option rshunt=1e12
+
 * timing
 * The bench levels rise over the first 100 ns with S_RST closed and S_TA
 * holding BP at VTA, as in a test-zero row. S_RST opens at tstart and the

@@ -8,12 +8,6 @@ xrsrc raw out avss rppd w=1u l=3.58u
 xcdec out avss cap_cmim w=81.6u l=81.6u
 .ends reference_level
 
-* 20 MHz bench clock through 50 ohm with 1 ns edges
-.subckt bench_clock out avss vhigh=1.2 period=50n
-vclk raw avss pulse(0 {vhigh} {period/4} 1n 1n {period/2-1n} {period})
-xrsrc raw out avss rsil w=1u l=5.86u
-.ends bench_clock
-
 * Bench logic step through 50 ohm with a 1 ns edge
 .subckt bench_step out avss vhigh=1.2 tstep=100n
 vstep raw avss pwl(0 0 {tstep} 0 {tstep+1n} {vhigh})

@@ -2,25 +2,24 @@
 
 * The bench drives the pixel's floating diffusion fd and the mode pins, and
 * supplies avdd, dvdd and the pixel's own supply pixel_supply, all ramped up
-* over the first 100 ns. The clock rises at 12.5 ns + k 50 ns (its 50% point
-* 0.5 ns later) and rst_n rises at 1 us, so with start held high the first
+* over the first 100 ns. The co-simulated sequencer's clock rises at 12.5 ns
+* + k 50 ns and rst_n rises at 1 us, so with start held high the first
 * reset phase begins on the edge at 1012.5 ns and rows follow back to back.
 * The sequencer holds S_RST closed while in reset, so the channel settles
 * to its reset level during power-up.
 .subckt row_fixture fd test_en test_step avdd dvdd pixel_supply vout col pix vref vta vtb ph_rst ph_col
 + ph_ta ph_tb sample busy reset_clocks=24 signal_clocks=24 gain=4
 
-* bench levels, clock and control
+* bench levels and control
 xvref vref 0 reference_level level=1.2
 xvta vta 0 reference_level level=1.5
 xvtb vtb 0 reference_level level=1.25
-xclk clk 0 bench_clock vhigh={vdig}
 xrst rst_n 0 bench_step vhigh={vdig} tstep=1u
 xstart start 0 bench_step vhigh={vdig} tstep=50n
 
 * pixel, sequencer, channel and next stage
 xpix fd pix col pixel_supply 0 pixel
-xseq clk rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy dvdd 0 sequencer
+xseq rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy dvdd 0 sequencer
 + reset_clocks={reset_clocks} signal_clocks={signal_clocks}
 xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout homogain_channel
 xgain gain1 gain0 0 gain_pins gain={gain}

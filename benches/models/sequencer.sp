@@ -2,15 +2,18 @@
 
 * The row lengths are instance parameters (reset_clocks, signal_clocks, 1 to 255
 * clocks) and the mode comes in on the pins test_en and test_step, so a bench can
-* change it between rows. The deck must define vdig, and $ROOT must name the
-* project root (signoff replaces it).
+* change it between rows. The 20 MHz bench clock, rising at 12.5 ns and every
+* 50 ns after, reaches the logic's bridge straight from its source: through
+* a kit input buffer, whose fast internal edges the solver resolved at every
+* clock edge, it took about 60 of the 68 time steps of each clock period in
+* the ramp. The deck must define vdig, and $ROOT must name the project root
+* (signoff replaces it).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt sequencer clk rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy
+.subckt sequencer rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy
 + dvdd dvss reset_clocks=24 signal_clocks=24
 
 * Input cells, so the bench sources see a real gate and threshold
-xbclk clk_buf clk dvdd dvss sg13g2_buf_1
 xbrst rst_buf rst_n dvdd dvss sg13g2_buf_1
 xbstart start_buf start dvdd dvss sg13g2_buf_1
 xbten ten_buf test_en dvdd dvss sg13g2_buf_1
@@ -34,8 +37,12 @@ vs2 s2 dvss {floor(signal_clocks/4) - 2*floor(signal_clocks/8)}
 vs1 s1 dvss {floor(signal_clocks/2) - 2*floor(signal_clocks/4)}
 vs0 s0 dvss {signal_clocks - 2*floor(signal_clocks/2)}
 
+* Bench clock with 1 ns edges
+* A digital oscillator in its place stopped the transient on a timestep too
+* small at the sequencer's first output edge.
+vclk clk dvss pulse(0 {vdig} 12.5n 1n 1n 24n 50n)
 * Bridge into the logic
-ain [%vd(clk_buf dvss) %vd(rst_buf dvss) %vd(start_buf dvss) %vd(ten_buf dvss) %vd(tstep_buf dvss)]
+ain [%vd(clk dvss) %vd(rst_buf dvss) %vd(start_buf dvss) %vd(ten_buf dvss) %vd(tstep_buf dvss)]
 + [d_clk d_rst_n d_start d_test_en d_test_step] logic_in
 .model logic_in adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p)
 alength [%vd(r7 dvss) %vd(r6 dvss) %vd(r5 dvss) %vd(r4 dvss) %vd(r3 dvss) %vd(r2 dvss) %vd(r1 dvss)

@@ -179,7 +179,8 @@ adds in power the noise of the charge that the summing node keeps when S_RST ope
 phase's noise on the next stage's capacitor over the channel gain that the bench measures, and the
 next stage's own kT/C where the .noise does not already hold it. Each term is counted once. The
 summing node's charge counts Cs, the selected Cf, whose output-side plate sits at VREF in reset,
-and the parasitic Cp, @CSN_TOTAL@ pF at gain 4 against the 1.07 pF that the stage held before the array.
+and the parasitic Cp: 1.34 pF at gain 4 (Cs 1.000, Cf 0.250 and Cp 0.094 pF in the noise run at tt
+and 85 C, under Sign-off runs) against the 1.07 pF that the stage held before the array.
 
 .. image:: datasheet_noise.png
    :alt: noise contributors of both phases

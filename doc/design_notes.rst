@@ -276,7 +276,31 @@ Bank transients crawling at slow and -20 C
   runs of the same decks). At SN it leaks 1.2 pA, a few microvolts at the
   output over a signal phase. Set for every bench at first, it stopped the
   operating point of gain 8 in the 1 Gohm loop of gain_modes at tt and
-  slow, so it stands only in the decks that need it.
+  slow, so it stands only in the decks that need it. In bank_startup it
+  stopped the 100 us ramp at tt with a time step too small at 48 us, where
+  the phase drivers' latches flip on the rising rails, so there it is set
+  for the 100 ns ramp alone (523 CPU s for the 100 us ramp without it, 259 s
+  for the 100 ns ramp at slow with it, development runs).
+
+Co-simulated benches slowed by the clock's input buffer
+  With the array, the channel's first full run spent 24.7 CPU minutes on
+  the ramp and 13.0 on the test-mode bench, nine times the cost per
+  simulated microsecond of the same channel with bench-source phases. The
+  ramp took 68 time steps in each 50 ns clock period, at a median of 61
+  ps, because the bench clock reached the co-simulated logic through a kit
+  input buffer whose fast internal edges the solver resolved at every clock
+  edge. The clock now reaches the logic's bridge straight from its source
+  with its 1 ns edges, and the ramp at tt takes 125 CPU s instead of 528,
+  with every settled output within 1 uV of the earlier run. A digital
+  oscillator in the source's place stopped the transient with a time step
+  too small at the sequencer's first output edge.
+
+Noise post-processing of the bank in quadratic time
+  Reading the bank's noise plot took over five CPU minutes after its
+  simulation, because each of its tens of thousands of lines was matched
+  against every other to find the device it belongs to. The look-ups now
+  go by sorted order and by the name's own underscores, and the same files
+  give the same figures in half a second.
 
 Offset after CDS moving with AVDD
   The first array left the offset after CDS at -0.3 mV at slow and 1.3 mV

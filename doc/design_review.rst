@@ -12,7 +12,7 @@ channel and of the plan for the drawn OTA, and T3 to T5 from the reading of
 the plan for the model and its logic bench. B2 to B5 come from the reading
 of the plan for the column bank, and C1, C3 to C5, M1, M2 and M5 from the
 reading of the landed bank and of the plan for the modes. The crossing runs
-(doc/crossings.rst) found no further case.
+(doc/crossings.rst), bank_step among them since C5, found no further case.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +251,9 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        VREF in reset and move to VOUT once S_RST is open, break before
        make, from taps of a delay line in the column. Cf stores the offset,
        and half-size dummies on SN take back most of S_RST's charge.
-     - column_offset (@C1_SPREAD@ uV sigma over 30 samples at tt, with a
-       correlation of @C1_CORR@ against the offset before CDS); offset
+     - column_offset (42.6 uV sigma over 30 samples at tt; over the same
+       samples `make bank-records` finds a correlation of 0.095 against the
+       offset before CDS, doc/bank_records.rst); offset
    * - C3
      - CI left too little room for the modes and the drawn column. The
        landed commit's .ci/run took 24.5 minutes and 150 CPU minutes on a
@@ -281,7 +282,9 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        opens on about ninefold (offset at fast, 3.6 V against 3.4 V), and
        bank_step joins the crossing table, with ff, 3.0 V, -20 C among its
        corners.
-     - bank_step at every corner and in doc/crossings.rst (@C5_WORST@)
+     - bank_step at every corner and in doc/crossings.rst (at ff, 3.0 V,
+       -20 C with DVDD at 1.32 V the near-far offset is 315 uV, and 319 uV
+       at sf, 3.6 V, -20 C is the largest of the 16 crossings)
    * - M1
      - An array that keeps idle units on SN would cost the gain-4 rows: 6
        idle units at gain 4 lower beta from 0.19 to 0.12 and raise the
@@ -289,8 +292,9 @@ reading of the landed bank and of the plan for the modes. The crossing runs
      - costs locked rows' margin
      - Each group has a selection switch at SN that changes only between
        rows, and an unselected group is parked at VREF on both plates.
-     - settle (@M1_SETTLE@ ns at slow and 85 C) and noise (@M1_NOISE@ uV)
-       at gain 4 on the array; gain_modes at every corner
+     - settle (408 ns at slow and 85 C) and noise (166 uV at slow and 85 C)
+       at gain 4 on the array; gain_modes at every corner (0.0073 % at
+       worst)
    * - M2
      - The noise estimate divided by a fixed gain of 4, and its reset
        probe assumed Cf shorted. offset.py and the tester held the same 4.

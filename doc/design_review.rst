@@ -263,7 +263,11 @@ reading of the landed bank and of the plan for the modes. The crossing runs
      - settle, offset and the model's ramp take their phases from bench
        sources in the sequencer's timing through the same kit buffers,
        settle holds its signal phase for 2 us instead of 5, and the gain of
-       each mode comes from an operating point and an AC run.
+       each mode comes from an operating point and an AC run. The
+       co-simulated sequencer takes its clock straight from its source, the
+       bank's longest runs start first, and the configurations run at once.
+       .ci/run took 21.6 minutes and 121 CPU minutes on 8 cores (the CI run
+       of commit 88391f2).
      - the CI log and each bench's cpu_s (README.md, CI time)
    * - C4
      - The tester procedure stopped with a traceback on a record that is

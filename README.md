@@ -2,8 +2,8 @@
 
 homogain is a column correlated-double-sampling (CDS) amplifier for a CMOS
 image-sensor readout on IHP SG13G2. A switched-capacitor stage with a gain of 1,
-2, 4 or 8, set by a two-bit gain pin, is built around a single-ended telescopic OTA whose two cascodes are regulated by
-booster amplifiers. A beta-multiplier with an rsil resistor and a start-up circuit
+2, 4 or 8, set by a two-bit gain pin, is built around a single-ended telescopic
+OTA whose two cascodes are regulated by booster amplifiers. A beta-multiplier with an rsil resistor and a start-up circuit
 biases the channel, four phase drivers turn the sequencer's 1.2 V phases into
 3.3 V transmission-gate drives, and a test-injection mode lets a production
 tester measure gain and offset without light. The analog channel uses sg13_hv
@@ -36,7 +36,8 @@ OTA's offset. A few nanoseconds after S_RST opens, CFB moves from VREF to VOUT,
 break before make, from delay taps in the column. When the pixel transfers, the
 column falls by the signal and the charge moves onto Cf, so VOUT = VREF + G
 (Vreset - Vsignal). The offset cancels, and what remains is the charge that
-S_RST leaves on the summing node. In test mode S_COL stays open and S_TA and
+S_RST leaves on the summing node, most of which half-size dummies on SN take
+back. In test mode S_COL stays open and S_TA and
 S_TB place the two tester levels onto Cs. Every row of the specification is
 judged at gain 4.
 
@@ -46,8 +47,10 @@ The OTA is drawn as three cells (ota_branch, booster_n and booster_p), each
 extracted with its wiring capacitance and simulated in place of its schematic.
 The bias, the CDS stage with its Cf array and the phase drivers are simulated
 from their schematics with estimated wire loads. Every figure below is from
-@RUN@, which ran `signoff run` on both configurations: signoff/ota.toml
-ended in @OTA_VERDICT@ and signoff/homogain.toml in @HG_VERDICT@, and
+the CI run of commit 88391f2 (`.ci/run` from a fresh clone with an empty
+HOME, on 8 cores, on 2026-12-26), which ran `signoff run` on both
+configurations: signoff/ota.toml and signoff/homogain.toml both ended in
+SIGNOFF PASS, and
 `signoff/pending` is empty. Every row of the channel and of the bank is met at
 gain 4. Each figure is the worst value over the corners tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C), at both temperature ends where
@@ -56,14 +59,46 @@ over 10 fixed-seed mismatch samples at tt only, so two rows of the project's
 own hold the same limit at every corner. doc/datasheet.rst gives every row with
 its typical value.
 
-@CHANNEL_TABLE@
+| figure | limit | worst | where | from |
+|---|---|---|---|---|
+| channel gain, nine-level ramp, typical | 3.96 to 4.04 | 4.000 | tt | extracted OTA |
+| channel gain, every corner | 3.92 to 4.08 | 4.000 | slow | extracted OTA |
+| gain in each mode (1, 2, 4, 8) against nominal | 1 % at most (own row) | 0.0073 % | slow | extracted OTA |
+| INL of the nine-level ramp | 0.1 % FS at most | 0.0003 % FS | slow | extracted OTA |
+| OTA gain at VOUT = 1.8 V, in the channel's bench | 80 dB at least | 129.4 dB | slow 85 C | extracted OTA |
+| OTA gain at VOUT = 1.2 V, every corner | 74 dB at least (own row) | 125.2 dB | fast 85 C | extracted OTA |
+| OTA gain at VOUT = 1.2 V, 10 samples | 74 dB at least | 128.5 dB | tt 85 C sample 5 | extracted OTA |
+| OTA gain at VOUT = 2.4 V, every corner | 74 dB at least (own row) | 103.9 dB | slow -20 C | extracted OTA |
+| OTA gain at VOUT = 2.4 V, 10 samples | 74 dB at least | 108.0 dB | tt -20 C sample 7 | extracted OTA |
+| phase margin, amplify phase | 60 deg at least | 93.3 deg | fast 85 C | extracted OTA |
+| phase margin, reset phase | 60 deg at least | 79.3 deg | fast 85 C | extracted OTA |
+| booster_n loop, OTA alone | 45 deg at least | 65.7 deg | fast -20 C | extracted OTA |
+| booster_p loop, OTA alone | 45 deg at least | 60.9 deg | fast -20 C | extracted OTA |
+| booster_n loop in the CDS loop, amplify | 45 deg at least (own row) | 65.4 deg | fast -20 C | extracted OTA |
+| booster_n loop in the CDS loop, reset | 45 deg at least (own row) | 65.2 deg | fast -20 C | extracted OTA |
+| booster_p loop in the CDS loop, amplify | 45 deg at least (own row) | 60.6 deg | fast -20 C | extracted OTA |
+| booster_p loop in the CDS loop, reset | 45 deg at least (own row) | 60.6 deg | fast -20 C | extracted OTA |
+| bias start-up after the supply ramp | 20 us at most | 0.19 us | slow 100 ns ramp | extracted OTA |
+| 0.1 % settling of a 1 V step | 1000 ns at most (600 ns stretch) | 408 ns | slow 85 C | extracted OTA |
+| input-referred noise, estimate from .noise plus kT/C | 250 uV at most (180 uV stretch) | 166 uV | slow 85 C | extracted OTA |
+| test-mode gain against normal gain | 0.5 % at most | 0.024 % | slow | extracted OTA |
+| power, both supplies | 500 uW at most | 316 uW | tt | extracted OTA |
+| input-referred offset after CDS, 10 samples | 2.5 mV at most (own row) | 290 uV | tt sample 9 | extracted OTA |
+| input-referred OTA offset without CDS, 10 samples | 25 mV at most (own row) | 4.00 mV | tt sample 2 | extracted OTA |
+| model against transistors, nine settled outputs | 2 mV at most | 0.43 mV | tt | model and extracted OTA |
+| gain of the model from its block runs | 3.92 to 4.08 (own row) | 4.000 | fast | model |
+| logic bench failures, sequencer around the model | 0 | 0 |  | model and RTL |
+| unknown sequencer outputs after reset, Icarus | 0 | 0 |  | RTL |
+| routing violations of the sequencer | 0 | 0 |  | routed sequencer |
+| worst setup or hold slack, slow corner, 5 % derate | 0 ns at least | 0.271 ns | ss, 1.08 V, 125 C Liberty | routed sequencer |
+| worst setup or hold slack, fast corner, 5 % derate | 0 ns at least | 0.114 ns | ff, 1.32 V, -40 C Liberty | routed sequencer |
 
 The planted faults are caught in the same runs: booster_p with its inputs
-swapped fails ota_gain_mid (@F_BOOSTER@), Cf built of three units fails the
-model's gain (@F_CF@), the decoder selecting gain 8's unit for gain 2 fails
-the gain of each mode (@F_DECODER@ at tt), one finger of the input pair joined
+swapped fails ota_gain_mid (-93.8 dB at fast, -20 C), Cf built of three units fails the
+model's gain (2.667), the decoder selecting gain 8's unit for gain 2 fails
+the gain of each mode (20.0 % at tt), one finger of the input pair joined
 to the wrong drain fails LVS of ota_branch, S_TB closing one clock before S_TA
-opens fails the logic bench (@F_LOGIC@ failures), and the bank's fault below
+opens fails the logic bench (128 failures), and the bank's fault below
 fails the held bank's current match.
 
 The noise figure is an estimate from .noise plus kT/C, not a periodic noise
@@ -72,11 +107,10 @@ opens, on Cs, on the selected Cf (whose output-side plate sits at VREF in reset)
 and on Cp, and of the voltage that the next stage's capacitor holds, each
 referred to the input by the gain that its bench measures. The offset is
 untrimmed. Over the 10 fixed-seed samples of the offset testbench at typical,
-referred to the input, its mean is @OFF_BEFORE_MEAN@ mV and its standard
-deviation @OFF_BEFORE_SD@ mV before CDS (the OTA's own offset), and
-@OFF_AFTER_MEAN@ uV and @OFF_AFTER_SD@ uV after CDS: Cf stores the OTA's
-offset in reset, and what remains is the charge that S_RST leaves on the
-summing node, which the half-size dummies on SN take back.
+referred to the input, its mean is -1.30 mV and its standard deviation 2.18
+mV before CDS (the OTA's own offset), and 205 uV and 67 uV after CDS: Cf
+stores the OTA's offset in reset, and what remains is the charge that S_RST
+leaves on the summing node.
 
 The real-number model (model/homogain_channel_model.sv) takes the same phase
 pins as the transistors. The model bench builds its parameters at each corner
@@ -84,9 +118,10 @@ from block runs on the same netlist (the capacitors from an AC run, the OTA's
 gain from its operating point, the time constant, slew limit and zero-row
 offset from a 1.4 us step), replays the pins and column of its own transistor
 ramp into it and compares the nine settled outputs. In the run above, the model
-bench's block runs at tt give @MODEL_TT@. The booster doublet leaves at most
-@DOUBLET@ uV of a 1 V step after eight time constants, under 1/40 of the 0.1 %
-band, so the model leaves it out. Records too long for CI run on the model with
+bench's block runs at tt give Cs 999.9 fF, Cf 250.0 fF, Cp 110.6 fF, a time
+constant of 18.1 ns, a slew limit of 30 V/us and an output offset of 0.32 mV.
+The booster doublet leaves at most 28 uV of a 1 V step after eight time
+constants (tt), under 1/35 of the 0.1 % band, so the model leaves it out. Records too long for CI run on the model with
 `make model-records`, whose results are in doc/model_records.rst (a 1,001-level
 linearity sweep and 1,000 seeded rows of noise and offset). The datasheet,
 doc/datasheet.rst, is written by hand around tables and plots that `make
@@ -108,17 +143,30 @@ the row's own decoupling (1.05 nF on VREF, 264 pF on each test level). The
 figures are from the same run, worst over the corners that each row names
 (every corner unless the table says otherwise).
 
-@BANK_TABLE@
+| figure | limit | worst | where |
+|---|---|---|---|
+| column gain match, sigma/mean of 30 samples | 0.1 % at most | 0.079 % | tt |
+| column offset after CDS, sigma of 30 samples, input-referred | 0.5 mV at most | 42.6 uV | tt |
+| far column's supply current against the near one's, step row | 2 % at most | 0.63 % | fast |
+| the same, bank held in reset (the planted fault's bench) | 2 % at most | 0.42 % | tt |
+| far column's offset after CDS against the near one's | 0.5 mV at most | 365 uV | fast |
+| 0.1 % settling of a 1 V step, every column stepping | 1000 ns at most | 310 ns | slow |
+| crosstalk onto the dark column, at the output | 0.3 mV at most | 11.0 uV | slow |
+| power per column with its share of the biases | 500 uW at most | 237 uW | tt |
+| row noise over the column's noise estimate, far column | 0.1 at most | 0.042 | fast 85 C |
+| test-mode gain against normal gain, worst explicit column | 0.5 % at most | 0.0032 % | tt |
+| far column's current within 5 % after a 100 ns supply ramp | 20 us at most | 1.32 us | slow 100 ns ramp |
+| the same after a 100 us supply ramp | 20 us at most | 0.00 us | tt 100 us ramp |
 
 The column offset spread was the OTA's own offset while S_RST shorted Cf: 576
 uV, following the offset before CDS with a correlation of 0.999. With Cf
-storing the offset it is @SPREAD@ uV, and `make bank-records` finds a
-correlation of @CORR@ between the offsets before and after CDS over the same 30
+storing the offset it is 42.6 uV, and `make bank-records` finds a
+correlation of 0.095 between the offsets before and after CDS over the same 30
 samples (doc/bank_records.rst). The row noise runs at fast and 85 C only, where
 a run of every corner gave its largest figure, and the 100 us start-up ramp at
 tt only, both to save CPU time. The planted fault of the bank, the far group's
 regenerator referred to the bank bias's ground, fails the held bank's current
-match (@F_BANK@). `make bank-records` runs a row of 1,000 columns on the model
+match (36.4 %). `make bank-records` runs a row of 1,000 columns on the model
 with the measured spreads and writes doc/bank_records.rst and the profile
 below.
 
@@ -127,9 +175,12 @@ below.
 ![OTA cells: ota_branch, booster_n and booster_p](doc/ota_layout.png)
 
 `signoff/pending`, which CI prints, lists every open item; it is empty. Each
-block's shortest testbench, bank_step among them, was also run at the crossings
-of the operating ranges, outside CI, and doc/crossings.rst gives what each run
-gave.
+block's shortest testbench, bank_step among them, was also run at the 16
+crossings of the operating ranges, outside CI (`make crossings` on commit
+9d3919e), and doc/crossings.rst gives what each run gave. Every row is met
+there: the near-far offset is 315 uV at ff, 3.0 V, -20 C with DVDD at 1.32 V,
+where the bank before the array gave 541 uV, and 319 uV at worst (sf, 3.6 V,
+-20 C).
 
 ## Commands
 
@@ -147,8 +198,8 @@ make test
 
 `make signoff` runs every check of both sign-off configurations, and `.ci/run`
 does what CI does: it installs the packages, builds the sequencer and the OTA's
-layout, runs the tests and then `signoff run` on each configuration in
-`signoff/`. Other targets:
+layout, runs the tests and then `signoff run` on every configuration in
+`signoff/` at once. Other targets:
 
 | target | what it does |
 |---|---|
@@ -182,7 +233,23 @@ the ramp, the test-mode bench and the power bench takes its clock straight from
 the bench source (doc/design_notes.rst, Co-simulated benches slowed by the
 clock's input buffer).
 
-@CPU_TEXT@
+In the CI run above the benches took 112.4 CPU minutes at every corner
+together, within the 180 of the budget. The bank's took 82.1: bank_step 23.7
+(three corners), bank_startup 18.8 (the 100 ns ramp at three corners and the
+100 us ramp at tt), bank_noise 15.3 (fast, 85 C), bank_test 13.6 (tt),
+column_offset 4.8 and column_match 2.9 (30 samples each) and bank_dc 3.0 (tt).
+The channel's took 30.3: ramp 6.6, testmode 3.7, model 3.3, boost_loops_cds
+2.5, startup 2.5, ota_gain 2.0, loop 1.6, offset 1.5, the flow 1.4, gain_modes
+1.4, settle 1.3, model_gain 1.1, noise 0.6, power 0.5, boost_loops 0.2 and the
+logic bench under 0.1. The planted faults reran their short benches in 6.4 CPU
+minutes. `.ci/run` from the fresh clone, with its installs, build, tests and
+both configurations at once, took 21.6 minutes of wall time and 121.4 CPU
+minutes on 8 cores, within the 22.5 minutes that leave a quarter of the 30 in
+reserve; the channel's configuration set that time, since the OTA's ended
+within its first minute. Its longest single runs, bank_noise and bank_test,
+start first, 3 minutes in, once the drawn cells are extracted, and end 17 and
+18 minutes in; the faults' runs follow the last of the rows for 3 minutes. On a machine with 2 cores the same 121 CPU minutes take about an
+hour, within the 120 minutes in which a CI run lands.
 
 ## Tools
 

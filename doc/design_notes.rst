@@ -291,7 +291,8 @@ Co-simulated benches slowed by the clock's input buffer
   input buffer whose fast internal edges the solver resolved at every clock
   edge. The clock now reaches the logic's bridge straight from its source
   with its 1 ns edges, and the ramp at tt takes 125 CPU s instead of 528,
-  with every settled output within 1 uV of the earlier run. A digital
+  with every settled output within 1 uV of the earlier run (a development
+  run of the ramp at tt against the first full run with the array). A digital
   oscillator in the source's place stopped the transient with a time step
   too small at the sequencer's first output edge.
 

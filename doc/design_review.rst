@@ -251,9 +251,10 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        VREF in reset and move to VOUT once S_RST is open, break before
        make, from taps of a delay line in the column. Cf stores the offset,
        and half-size dummies on SN take back most of S_RST's charge.
-     - column_offset (42.6 uV sigma over 30 samples at tt; over the same
-       samples `make bank-records` finds a correlation of 0.095 against the
-       offset before CDS, doc/bank_records.rst); offset
+     - column_offset (42.6 uV sigma over 30 samples at tt in the CI run of
+       88391f2; over the same samples `make bank-records` finds a
+       correlation of 0.095 against the offset before CDS,
+       doc/bank_records.rst); offset
    * - C3
      - CI left too little room for the modes and the drawn column. The
        landed commit's .ci/run took 24.5 minutes and 150 CPU minutes on a
@@ -283,12 +284,14 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        table's corners gave at most 415 uV.
      - fails bank_offset_match off the corners
      - The dummies on SN cut the offset's dependence on the rail that S_RST
-       opens on about ninefold (offset at fast, 3.6 V against 3.4 V), and
+       opens on about ninefold (offset at fast, 3.6 V against 3.4 V, in
+       development runs), and
        bank_step joins the crossing table, with ff, 3.0 V, -20 C among its
        corners.
-     - bank_step at every corner and in doc/crossings.rst (at ff, 3.0 V,
-       -20 C with DVDD at 1.32 V the near-far offset is 315 uV, and 319 uV
-       at sf, 3.6 V, -20 C is the largest of the 16 crossings)
+     - bank_step at every corner and in doc/crossings.rst (make crossings
+       on 9d3919e: at ff, 3.0 V, -20 C with DVDD at 1.32 V the near-far
+       offset is 315 uV, and 319 uV at sf, 3.6 V, -20 C is the largest of
+       the 16 crossings)
    * - M1
      - An array that keeps idle units on SN would cost the gain-4 rows: 6
        idle units at gain 4 lower beta from 0.19 to 0.12 and raise the
@@ -298,7 +301,7 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        rows, and an unselected group is parked at VREF on both plates.
      - settle (408 ns at slow and 85 C) and noise (166 uV at slow and 85 C)
        at gain 4 on the array; gain_modes at every corner (0.0073 % at
-       worst)
+       worst), all in the CI run of 88391f2
    * - M2
      - The noise estimate divided by a fixed gain of 4, and its reset
        probe assumed Cf shorted. offset.py and the tester held the same 4.

@@ -8,6 +8,14 @@ from homogain.table import MeasurementError, read_scalars
 GAINS = (1, 2, 4, 8)
 SPECIFICATION_GAIN = 4
 
+# Output range above VREF
+OUTPUT_RANGE_V = 1.2
+
+# Test levels (VTA, VTB) of each mode
+# Each gives a 1 V output step, but gain 1, whose 0.5 V step is as far as
+# the test switches' 1.1 to 1.7 V range reaches.
+TEST_LEVELS_V = {1: (1.6, 1.1), 2: (1.6, 1.1), 4: (1.5, 1.25), 8: (1.4, 1.275)}
+
 
 def read_nominal_gain(run_dir):
     """Return the gain that a bench sets on the gain pins, as it prints it into run.log."""

@@ -52,7 +52,33 @@ def settling(time, vout, pix, ph_rst, sample):
     return {"t_settle_ns": (t_last - t50) * 1e9, "step_v": step}
 
 
+def row_settling(time, vout, pix, ph_rst, sample):
+    """Return the settling figures of each row, in the order of the sample edges.
+
+    Each row runs from the previous row's sample edge, or the start, to 25 ns
+    after its own, half of the 50 ns sample clock.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = logic_edges(time, sample, "rising", "sample")
+    if edges.size == 0:
+        raise MeasurementError("sample has no rising edge")
+    rows = []
+    start = time[0]
+    for edge in edges:
+        stop = min(edge + 25e-9, time[-1])
+        inside = (time >= start) & (time <= stop)
+        rows.append(settling(time[inside], vout[inside], pix[inside], ph_rst[inside], sample[inside]))
+        start = edge + 1e-9
+    return rows
+
+
 def measure_settle(run_dir):
+    """Return the gain-4 row's figures, and the gain-8 row's with a suffix."""
     table = read_table(Path(run_dir) / "settle.dat")
-    return settling(table.time(), table.column("vout"), table.column("pix"),
-                    table.column("ph_rst"), table.column("sample"))
+    rows = row_settling(table.time(), table.column("vout"), table.column("pix"),
+                        table.column("ph_rst"), table.column("sample"))
+    if len(rows) != 2:
+        raise MeasurementError(f"settle holds {len(rows)} rows, expected 2 (gain 4, then gain 8)")
+    figures = dict(rows[0])
+    figures.update({"t_settle_g8_ns": rows[1]["t_settle_ns"], "step_g8_v": rows[1]["step_v"]})
+    return figures

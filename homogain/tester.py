@@ -12,7 +12,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from homogain.gain import GAINS, SPECIFICATION_GAIN
+from homogain.gain import GAINS, OUTPUT_RANGE_V, SPECIFICATION_GAIN, TEST_LEVELS_V
 
 # Fields of a record
 LEVELS = ("vref_v", "vta_v", "vtb_v")
@@ -89,7 +89,22 @@ def parse_record(text):
     if missing:
         raise RecordError(f"missing field {', '.join(missing)}")
     levels.setdefault(GAIN_FIELD, SPECIFICATION_GAIN)
+    check_range(levels)
     return levels, {name: sum(values) / len(values) for name, values in samples.items()}
+
+
+def check_range(levels):
+    """Refuse levels whose step drives the output beyond its range at the record's gain.
+
+    The gain-4 levels give 2 V at gain 8, so a record at another gain must
+    carry that gain's own levels.
+    """
+    gain = levels[GAIN_FIELD]
+    swing = gain * (levels["vta_v"] - levels["vtb_v"])
+    if swing > OUTPUT_RANGE_V:
+        vta, vtb = TEST_LEVELS_V[gain]
+        raise RecordError(f"the levels step the output by {swing:g} V at gain {gain}, beyond its"
+                          f" {OUTPUT_RANGE_V:g} V range; gain {gain} takes vta_v = {vta:g} and vtb_v = {vtb:g}")
 
 
 def tester_figures(y_zero, y_step, vta_v, vtb_v, vref_v):
@@ -182,6 +197,7 @@ def parse_bank_record(text):
     if missing:
         raise RecordError(f"missing field {', '.join(missing)}")
     levels.setdefault(GAIN_FIELD, SPECIFICATION_GAIN)
+    check_range(levels)
     for number, column in columns.items():
         if not any(column[name] for name in SAMPLES):
             raise RecordError(f"column {number} (line {column['line']}) has no samples")

@@ -124,10 +124,30 @@ def test_missing_file_and_column_fail(tmp_path):
         measure_settle(tmp_path)
 
 
-def test_settle_file(tmp_path):
-    time, vout, pix, ph_rst, sample = bench(tau=50e-9)
-    data = np.column_stack((time, vout, pix, ph_rst, sample))
-    np.savetxt(tmp_path / "settle.dat", data, fmt="%.12e",
+def two_rows(first_tau, second_tau):
+    """Return the waveforms of two rows back to back, the second 7 us after the first."""
+    first = bench(tau=first_tau)
+    second = bench(tau=second_tau)
+    time = np.concatenate((first[0], second[0][1:] + 7e-6))
+    return [time] + [np.concatenate((a, b[1:])) for a, b in zip(first[1:], second[1:])]
+
+
+def write_settle(path, waveforms):
+    np.savetxt(path / "settle.dat", np.column_stack(waveforms), fmt="%.12e",
                header="time v(vout) v(pix) v(ph_rst) v(sample)", comments="")
+
+
+def test_settle_file(tmp_path):
+    write_settle(tmp_path, two_rows(50e-9, 100e-9))
     figures = measure_settle(tmp_path)
+    print(f"two rows: t_settle {figures['t_settle_ns']:.3f} ns, gain 8 {figures['t_settle_g8_ns']:.3f} ns")
     assert figures["t_settle_ns"] == pytest.approx(50 * np.log(1000), abs=0.05)
+    assert figures["t_settle_g8_ns"] == pytest.approx(100 * np.log(1000), abs=0.05)
+    assert figures["step_g8_v"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_settle_file_with_one_row_fails(tmp_path):
+    write_settle(tmp_path, bench(tau=50e-9))
+    with pytest.raises(MeasurementError, match="holds 1 rows"):
+        measure_settle(tmp_path)
+

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from homogain import tester
+from homogain.gain import GAINS, OUTPUT_RANGE_V, TEST_LEVELS_V
 
 CASES = Path(__file__).resolve().parent / "cases" / "tester"
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,7 +47,9 @@ def test_levels_in_the_wrong_order():
                                            ("garbled.txt", "vtb_v is not a number"),
                                            ("zero_step.txt", "no step"),
                                            ("flat.txt", "step is zero"),
-                                           ("swapped.txt", "wrong order")])
+                                           ("swapped.txt", "wrong order"),
+                                           ("gain8_levels_of_gain4.txt",
+                                            "by 2 V at gain 8, beyond its 1.2 V range")])
 def test_bad_records(case, message):
     print(f"{case} gives an error")
     with pytest.raises(tester.RecordError, match=message):
@@ -54,6 +57,17 @@ def test_bad_records(case, message):
 
 
 # records of a mode
+
+@pytest.mark.parametrize("gain", GAINS)
+def test_each_mode_levels_stay_in_range(gain):
+    vta, vtb = TEST_LEVELS_V[gain]
+    swing = gain * (vta - vtb)
+    print(f"gain {gain}: vta {vta} V, vtb {vtb} V, output step {swing:g} V")
+    assert 0 < swing <= OUTPUT_RANGE_V
+    assert 1.1 <= vtb < vta <= 1.7
+    levels = {"vref_v": 1.2, "vta_v": vta, "vtb_v": vtb, "nominal_gain": gain}
+    tester.check_range(levels)
+
 
 @pytest.mark.parametrize("case, gain, offset_out", [("gain8.txt", 8.0, 2.4), ("gain1.txt", 1.0, -0.3)])
 def test_known_records_at_gains_8_and_1(case, gain, offset_out):

@@ -8,12 +8,12 @@
 * The sequencer holds S_RST closed while in reset, so the channel settles
 * to its reset level during power-up.
 .subckt row_fixture fd test_en test_step avdd dvdd pixel_supply vout col pix vref vta vtb ph_rst ph_col
-+ ph_ta ph_tb sample busy reset_clocks=24 signal_clocks=24 gain=4
++ ph_ta ph_tb sample busy reset_clocks=24 signal_clocks=24 gain=4 vta_level=1.5 vtb_level=1.25
 
 * bench levels and control
 xvref vref 0 reference_level level=1.2
-xvta vta 0 reference_level level=1.5
-xvtb vtb 0 reference_level level=1.25
+xvta vta 0 reference_level level={vta_level}
+xvtb vtb 0 reference_level level={vtb_level}
 xrst rst_n 0 bench_step vhigh={vdig} tstep=1u
 xstart start 0 bench_step vhigh={vdig} tstep=50n
 

@@ -26,9 +26,10 @@ xbsample sample q_sample dvdd dvss sg13g2_buf_2
 
 * Channel in its bench, in normal rows from bench sources
 * The pins are those of row_fixture without the mode and busy pins. The
-* first row's reset phase begins on the clock edge at t0.
+* first row's reset phase begins on the clock edge at t0. The gain may
+* change once, to next_gain at tgain, which a bench places between rows.
 .subckt source_fixture fd avdd dvdd pixel_supply vout col pix vref vta vtb ph_rst ph_col ph_ta ph_tb
-+ sample t0=1012.5n reset_clocks=24 signal_clocks=24 gain=4
++ sample t0=1012.5n reset_clocks=24 signal_clocks=24 gain=4 next_gain=0 tgain=1
 
 * bench levels and phases
 xvref vref 0 reference_level level=1.2
@@ -40,6 +41,6 @@ xphases ph_rst ph_col ph_ta ph_tb sample dvdd 0 channel_row_phases t0={t0} reset
 * pixel, channel and next stage
 xpix fd pix col pixel_supply 0 pixel
 xdut avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout homogain_channel
-xgain gain1 gain0 0 gain_pins gain={gain}
+xgain gain1 gain0 0 gain_pins_change gain={gain} next={next_gain} tchange={tgain}
 xnext vout 0 next_stage
 .ends source_fixture

@@ -270,8 +270,37 @@ Production test
 ---------------
 
 In test mode S_COL stays open and the tester's levels VTA and VTB are placed onto Cs, so gain and
-offset can be measured without light. Drive VREF at 1.2 V, VTA at 1.50 V and VTB at 1.25 V, then run
-two sorts of row with test_en high when start is taken:
+offset can be measured without light. Drive VREF at 1.2 V and VTA and VTB at the levels of the gain
+set on the gain pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 20
+
+   * - Gain
+     - VTA (V)
+     - VTB (V)
+     - Output step (V)
+   * - 1
+     - 1.60
+     - 1.10
+     - 0.5
+   * - 2
+     - 1.60
+     - 1.10
+     - 1.0
+   * - 4
+     - 1.50
+     - 1.25
+     - 1.0
+   * - 8
+     - 1.40
+     - 1.275
+     - 1.0
+
+Each pair keeps the output within its 1.2 V range and both levels within the 1.1 to 1.7 V that the
+test switches are sized for, so gain 1 steps the output by 0.5 V only. The gain-4 levels would drive
+the output 2 V at gain 8. Then run two sorts of row with test_en high when start is taken:
 
 - a test-zero row, with test_step low, keeps S_TA closed in both phases, so its output is the
   channel's offset above VREF;
@@ -284,9 +313,7 @@ Sample VOUT at each row's sample strobe and write a record, one ``name = value``
 as UTF-8 or ASCII text. The levels vref_v, vta_v and vtb_v are given once. zero_v and step_v are
 given once for each row sampled and are averaged, and text after ``#`` is a comment. A record taken
 at another gain than 4 gives the gain set on the gain pins once, as ``nominal_gain = 1``, 2, 4 or 8.
-A record without that line is read as one of gain 4, the specification's mode. At gain 8 a level
-difference of 0.25 V would drive the output 2 V, out of its range, so choose VTA and VTB to keep
-the output step within the range (for example 1.40 V and 1.275 V for a 1 V step). Then run ::
+A record without that line is read as one of gain 4, the specification's mode. Then run ::
 
    python3 -m homogain.tester RECORD
 
@@ -295,8 +322,10 @@ offset_in_mv, the output offset over gain_test. The gain is always measured from
 taken from nominal_gain. It exits non-zero without a figure when the record cannot be read as text
 (a file written as UTF-16 starts with the bytes ff fe), when a field is missing, unknown or not a
 number, when a level or nominal_gain is given twice, when nominal_gain is not 1, 2, 4 or 8, when
-vtb_v is not below vta_v, or when the two outputs are equal. The test-mode gain matches the normal gain within the limit of the
-test_gain_match row at every corner, so you can take gain_test as the channel's gain.
+vtb_v is not below vta_v, when the levels would step the output beyond its 1.2 V range at the
+record's gain (the message names that gain's levels), or when the two outputs are equal. The test-mode gain matches the normal gain within the limit of the
+test_gain_match row at every corner at gain 4, and of test_gain_match_modes at gains 1 and 8 at tt,
+so you can take gain_test as the channel's gain.
 
 .. include:: datasheet/production_test.rst
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from homogain.gain import GAINS, SPECIFICATION_GAIN
 from homogain.table import MeasurementError, read_scalars
 from homogain.waveform import crossings, value_at
 
@@ -14,9 +15,13 @@ from homogain.waveform import crossings, value_at
 MODEL_SOURCES = ("model/homogain_channel_model.sv", "tb/model_replay.sv")
 
 # Event codes of the replay stimulus
-CODES = {"col": 0, "vref": 1, "vta": 2, "vtb": 3, "ph_rst": 4, "ph_col": 5, "ph_ta": 6, "ph_tb": 7, "probe": 8}
-PINS = ("ph_rst", "ph_col", "ph_ta", "ph_tb")
+CODES = {"col": 0, "vref": 1, "vta": 2, "vtb": 3, "ph_rst": 4, "ph_col": 5, "ph_ta": 6, "ph_tb": 7, "probe": 8,
+         "gain1": 9, "gain0": 10}
+PINS = ("ph_rst", "ph_col", "ph_ta", "ph_tb", "gain1", "gain0")
 LEVELS = ("col", "vref", "vta", "vtb")
+
+# Gain pins of each mode, gain1 then gain0
+GAIN_CODES = {1: (0, 0), 2: (0, 1), 4: (1, 0), 8: (1, 1)}
 
 # Smallest change of a level that is replayed
 LEVEL_RESOLUTION_V = 1e-6
@@ -32,14 +37,24 @@ ICARUS_MINUTES = 10
 
 
 def capacitances(log):
-    """Return Cs, Cf and Cp in farads from the capacitor run's log."""
-    values = read_scalars(log, ["cs_f", "cf_f", "csn_f"])
-    cs, cf, total = values["cs_f"], values["cf_f"], values["csn_f"]
-    if min(cs, cf) <= 0:
-        raise MeasurementError(f"capacitor run gives Cs {cs:g} F and Cf {cf:g} F")
-    cp = total - cs - cf
-    if cp < 0:
-        raise MeasurementError(f"summing node holds {total:g} F, less than Cs + Cf")
+    """Return Cs, and each mode's selected Cf and rest of the summing node (Cp), in farads.
+
+    The capacitor run prints Cs once and, for every gain, the selected Cf and
+    the summing node's total, so Cp includes whatever the mode leaves parked.
+    """
+    names = ["cs_f"] + [f"{kind}_g{gain}_f" for gain in GAINS for kind in ("cf", "csn")]
+    values = read_scalars(log, names)
+    cs = values["cs_f"]
+    if cs <= 0:
+        raise MeasurementError(f"capacitor run gives Cs {cs:g} F")
+    cf, cp = {}, {}
+    for gain in GAINS:
+        cf[gain], total = values[f"cf_g{gain}_f"], values[f"csn_g{gain}_f"]
+        if cf[gain] <= 0:
+            raise MeasurementError(f"capacitor run gives Cf {cf[gain]:g} F at gain {gain}")
+        cp[gain] = total - cs - cf[gain]
+        if cp[gain] < 0:
+            raise MeasurementError(f"summing node holds {total:g} F at gain {gain}, less than Cs + Cf")
     return {"cs_f": cs, "cf_f": cf, "cp_f": cp}
 
 
@@ -136,10 +151,33 @@ def step_figures(time, vout, vref, ph_ta, ph_tb):
 
 
 def model_parameters(caps, a_ota, step, vdd):
-    """Return the model's parameters, named as in its SystemVerilog."""
-    return {"CS_F": caps["cs_f"], "CF_F": caps["cf_f"], "CP_F": caps["cp_f"], "A_OTA": a_ota,
-            "TAU_S": step["tau_s"], "SLEW_V_PER_S": step["slew_v_per_s"], "VOS_V": step["vos_v"],
-            "NOISE_V": 0.0, "SEED": 1, "VOUT_MIN_V": 0.0, "VOUT_MAX_V": vdd}
+    """Return the model's parameters, named as in its SystemVerilog.
+
+    The step runs at gain 4, so its time constant is gain 4's, and the charge
+    that S_RST leaves is the zero row's output offset times gain 4's Cf.
+    """
+    parameters = {"CS_F": caps["cs_f"]}
+    parameters.update({f"CF_G{gain}_F": caps["cf_f"][gain] for gain in GAINS})
+    parameters.update({f"CP_G{gain}_F": caps["cp_f"][gain] for gain in GAINS})
+    parameters.update({"A_OTA": a_ota, "TAU_S": step["tau_s"], "SLEW_V_PER_S": step["slew_v_per_s"],
+                       "QOS_C": step["vos_v"] * caps["cf_f"][SPECIFICATION_GAIN],
+                       "NOISE_V": 0.0, "SEED": 1, "VOUT_MIN_V": 0.0, "VOUT_MAX_V": vdd})
+    return parameters
+
+
+def mode_gain(parameters, gain):
+    """Return the model's closed-loop gain in the mode of the given nominal gain."""
+    if gain not in GAINS:
+        raise MeasurementError(f"the channel has no mode of gain {gain}")
+    return closed_loop_gain(parameters["CS_F"], parameters[f"CF_G{gain}_F"], parameters[f"CP_G{gain}_F"],
+                            parameters["A_OTA"])
+
+
+def output_offset(parameters, gain):
+    """Return the model's output offset in volts in the mode of the given nominal gain."""
+    if gain not in GAINS:
+        raise MeasurementError(f"the channel has no mode of gain {gain}")
+    return parameters["QOS_C"] / parameters[f"CF_G{gain}_F"]
 
 
 def pin_events(time, values, name, threshold):
@@ -224,22 +262,39 @@ def run_model(parameters, events, run_dir, root, name="model"):
     return output[:, 1], cpu
 
 
-def row_events(rows, vref, col_reset, vta=1.5, vtb=1.25, reset_clocks=24, signal_clocks=24, clock_s=50e-9):
+def gain_events(instant, gain):
+    """Return the events that set the gain pins to a mode."""
+    if gain not in GAIN_CODES:
+        raise MeasurementError(f"the channel has no mode of gain {gain}")
+    gain1, gain0 = GAIN_CODES[gain]
+    return [(instant, CODES["gain1"], float(gain1)), (instant, CODES["gain0"], float(gain0))]
+
+
+def row_events(rows, vref, col_reset, vta=1.5, vtb=1.25, reset_clocks=24, signal_clocks=24, clock_s=50e-9,
+               gain=SPECIFICATION_GAIN):
     """Return the stimulus of normal rows with the given column falls, timed as the sequencer does.
 
     Each row is a reset phase, one release clock, one transfer clock in which
     the pixel falls 25 ns in, the signal phase and one clock for the sample.
-    The probe sits at the sample edge.
+    The probe sits at the sample edge. gain is every row's nominal gain, or a
+    sequence of one per row; the pins change as a row starts, as the
+    sequencer changes them.
     """
+    gains = [gain] * len(rows) if isinstance(gain, int) else list(gain)
+    if len(gains) != len(rows):
+        raise MeasurementError(f"{len(gains)} gains given for {len(rows)} rows")
     events = [(0.0, CODES["vref"], vref), (0.0, CODES["vta"], vta), (0.0, CODES["vtb"], vtb),
               (0.0, CODES["col"], col_reset), (0.0, CODES["ph_col"], 1.0), (0.0, CODES["ph_ta"], 0.0),
               (0.0, CODES["ph_tb"], 0.0), (0.0, CODES["ph_rst"], 1.0)]
+    if gains:
+        events += gain_events(0.0, gains[0])
     start = 1e-6
-    for fall in rows:
+    for fall, row_gain in zip(rows, gains):
         release = start + reset_clocks * clock_s
         transfer = release + clock_s + 25e-9
         sample = release + (2 + signal_clocks) * clock_s
         events += [(start, CODES["ph_rst"], 1.0), (start + 5e-9, CODES["col"], col_reset),
+                   *gain_events(start, row_gain),
                    (release, CODES["ph_rst"], 0.0), (transfer, CODES["col"], col_reset - fall),
                    (sample, CODES["probe"], 0.0)]
         start = sample + clock_s

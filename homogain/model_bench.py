@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from homogain.gain import GAINS, SPECIFICATION_GAIN
 from homogain.model import (capacitances, model_parameters, ota_gain, replay_events, row_events,
                             run_model, step_figures)
 from homogain.ramp import ramp_figures, row_samples
@@ -19,7 +20,8 @@ USAGE = "usage: python3 -m homogain.model_bench agreement|gain"
 # Model parameters of a run, for the long records
 PARAMETER_FILE = "model_parameters.json"
 
-# Column falls of the two rows of the gain bench
+# Column falls of the two rows of the gain bench at gain 4
+# Other gains scale them by 4/G, so every mode's output stays in range.
 GAIN_ROWS_V = (0.05, 0.25)
 
 
@@ -48,10 +50,13 @@ def block_parameters(run_dir, root, figures):
     parameters = model_parameters(caps, a_ota, step_values, _corner_value("SIGNOFF_VDD"))
     (Path(run_dir) / PARAMETER_FILE).write_text(json.dumps(parameters, indent=1) + "\n")
 
-    figures.update({"cs_ff": 1e15 * caps["cs_f"], "cf_ff": 1e15 * caps["cf_f"], "cp_ff": 1e15 * caps["cp_f"],
-                    "ota_gain_db": 20 * np.log10(a_ota), "tau_ns": 1e9 * step_values["tau_s"],
+    figures["cs_ff"] = 1e15 * caps["cs_f"]
+    figures.update({f"cf_g{gain}_ff": 1e15 * caps["cf_f"][gain] for gain in GAINS})
+    figures.update({f"cp_g{gain}_ff": 1e15 * caps["cp_f"][gain] for gain in GAINS})
+    figures.update({"ota_gain_db": 20 * np.log10(a_ota), "tau_ns": 1e9 * step_values["tau_s"],
                     "doublet_uv": 1e6 * step_values["doublet_v"],
-                    "slew_v_per_us": 1e-6 * step_values["slew_v_per_s"], "vos_mv": 1e3 * step_values["vos_v"]})
+                    "slew_v_per_us": 1e-6 * step_values["slew_v_per_s"], "vos_mv": 1e3 * step_values["vos_v"],
+                    "qos_fc": 1e15 * parameters["QOS_C"]})
     return parameters
 
 
@@ -85,13 +90,23 @@ def agreement(run_dir, root):
 
 
 def gain(run_dir, root):
-    """Return the model's gain from two normal rows, with parameters from the block runs."""
+    """Return the model's gain in every mode from two normal rows each, with parameters from the block runs."""
     figures = {}
     parameters = block_parameters(run_dir, root, figures)
-    events = row_events(GAIN_ROWS_V, vref=1.2, col_reset=1.6)
+
+    # run two rows of each mode at once
+    falls = {mode: [fall * SPECIFICATION_GAIN / mode for fall in GAIN_ROWS_V] for mode in GAINS}
+    rows = [fall for mode in GAINS for fall in falls[mode]]
+    modes = [mode for mode in GAINS for _ in GAIN_ROWS_V]
+    events = row_events(rows, vref=1.2, col_reset=1.6, gain=modes)
     model_out, cpu = run_model(parameters, events, run_dir, root, name="model_gain")
     figures["model_cpu_s"] = cpu
-    figures["model_gain"] = (model_out[1] - model_out[0]) / (GAIN_ROWS_V[1] - GAIN_ROWS_V[0])
+
+    # take each mode's gain from its pair of rows
+    for index, mode in enumerate(GAINS):
+        low, high = model_out[2 * index], model_out[2 * index + 1]
+        name = "model_gain" if mode == SPECIFICATION_GAIN else f"model_gain_g{mode}"
+        figures[name] = (high - low) / (falls[mode][1] - falls[mode][0])
     return figures
 
 

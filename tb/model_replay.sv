@@ -5,12 +5,18 @@
 module model_replay;
 
     parameter real CS_F = 1.0e-12;
-    parameter real CF_F = 0.25e-12;
-    parameter real CP_F = 0.1e-12;
+    parameter real CF_G1_F = 1.0e-12;
+    parameter real CF_G2_F = 0.5e-12;
+    parameter real CF_G4_F = 0.25e-12;
+    parameter real CF_G8_F = 0.125e-12;
+    parameter real CP_G1_F = 0.1e-12;
+    parameter real CP_G2_F = 0.1e-12;
+    parameter real CP_G4_F = 0.1e-12;
+    parameter real CP_G8_F = 0.1e-12;
     parameter real A_OTA = 1.0e6;
     parameter real TAU_S = 60.0e-9;
     parameter real SLEW_V_PER_S = 20.0e6;
-    parameter real VOS_V = 0.0;
+    parameter real QOS_C = 0.0;
     parameter real NOISE_V = 0.0;
     parameter integer SEED = 1;
     parameter real VOUT_MIN_V = 0.0;
@@ -26,11 +32,15 @@ module model_replay;
     localparam integer PH_TA = 6;
     localparam integer PH_TB = 7;
     localparam integer PROBE = 8;
+    localparam integer GAIN1 = 9;
+    localparam integer GAIN0 = 10;
 
     reg ph_rst = 1'b0;
     reg ph_col = 1'b0;
     reg ph_ta = 1'b0;
     reg ph_tb = 1'b0;
+    reg gain1 = 1'bx;
+    reg gain0 = 1'bx;
     real col = 0.0;
     real vta = 0.0;
     real vtb = 0.0;
@@ -38,12 +48,15 @@ module model_replay;
     real vout;
 
     homogain_channel_model #(
-        .CS_F(CS_F), .CF_F(CF_F), .CP_F(CP_F), .A_OTA(A_OTA),
-        .TAU_S(TAU_S), .SLEW_V_PER_S(SLEW_V_PER_S), .VOS_V(VOS_V),
+        .CS_F(CS_F),
+        .CF_G1_F(CF_G1_F), .CF_G2_F(CF_G2_F), .CF_G4_F(CF_G4_F), .CF_G8_F(CF_G8_F),
+        .CP_G1_F(CP_G1_F), .CP_G2_F(CP_G2_F), .CP_G4_F(CP_G4_F), .CP_G8_F(CP_G8_F),
+        .A_OTA(A_OTA), .TAU_S(TAU_S), .SLEW_V_PER_S(SLEW_V_PER_S), .QOS_C(QOS_C),
         .NOISE_V(NOISE_V), .SEED(SEED),
         .VOUT_MIN_V(VOUT_MIN_V), .VOUT_MAX_V(VOUT_MAX_V)
     ) channel (
         .ph_rst(ph_rst), .ph_col(ph_col), .ph_ta(ph_ta), .ph_tb(ph_tb),
+        .gain1(gain1), .gain0(gain0),
         .col(col), .vta(vta), .vtb(vtb), .vref(vref), .vout(vout)
     );
 
@@ -94,7 +107,16 @@ module model_replay;
                 PH_COL: ph_col = (value != 0.0);
                 PH_TA:  ph_ta = (value != 0.0);
                 PH_TB:  ph_tb = (value != 0.0);
+                GAIN1:  gain1 = (value != 0.0);
+                GAIN0:  gain0 = (value != 0.0);
                 PROBE: begin
+                    // Refuse a probe before both gain pins are set, because the
+                    // model takes an unknown code as gain 8. Icarus's
+                    // $isunknown reads known bits as unknown, so the check uses XOR.
+                    if (^{gain1, gain0} === 1'bx) begin
+                        $display("model_replay: probe at %f ns with a gain pin unset", at_ns);
+                        $fatal(1);
+                    end
                     $fdisplay(results, "%.6f %.9f", $realtime, vout);
                     probes = probes + 1;
                 end

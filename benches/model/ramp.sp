@@ -62,8 +62,12 @@ set wr_vecnames
 set numdgt=12
 * The model bench replays the pins and levels of this run into the model.
 save v(vout) v(col) v(ph_rst) v(sample) v(ph_col) v(ph_ta) v(ph_tb) v(vref) v(vta) v(vtb)
++ v(xfixture.gain1) v(xfixture.gain0)
 run
+let gain1 = v(xfixture.gain1)
+let gain0 = v(xfixture.gain0)
 wrdata ramp.dat v(vout) v(col) v(ph_rst) v(sample) v(ph_col) v(ph_ta) v(ph_tb) v(vref) v(vta) v(vtb)
++ gain1 gain0
 shell python3 $ROOT/homogain/cpu_time.py
 .endc
 .end

@@ -369,13 +369,14 @@ column's figures and verdict, the spread and the list of failing columns.
 Real-number model
 -----------------
 
-The SystemVerilog model of the channel takes the same phase pins as the transistors. Its gain, time
-constant, slew limit and offset come from block runs at the same corner, and it is compared with the
-transistors' nine settled outputs of the ramp. Its noise sample is switched off there, because the
-transistors are silent in transient. Records too long for sign-off run on the model with ``make
-model-records`` (a linearity sweep of 1,001 levels and the noise and offset of 1,000 seeded rows)
-and ``make bank-records`` (the flat-field profile of a row of 1,000 columns), which write their
-reports to model_records.rst and bank_records.rst.
+The SystemVerilog model of the channel takes the same phase and gain pins as the transistors. Its Cf
+and Cp in each mode, its time constant, slew limit and offset come from block runs at the same
+corner, and it is compared with the transistors' nine settled outputs of the ramp at gain 4. Its
+noise sample is switched off there, because the transistors are silent in transient. Records too
+long for sign-off run on the model with ``make model-records`` (a linearity sweep of 1,001 levels
+and the noise and offset of 1,000 seeded rows), ``make model-inl`` (INL at every gain over its input
+range) and ``make bank-records`` (the flat-field profile of a row of 1,000 columns), which write
+their reports to model_records.rst, model_inl.rst and bank_records.rst.
 
 .. include:: datasheet/model.rst
 

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from homogain.gain import SPECIFICATION_GAIN
-from homogain.model import CODES, closed_loop_gain, row_events, run_model
+from homogain.gain import SPECIFICATION_GAIN
+from homogain.model import CODES, mode_gain, output_offset, row_events, run_model
 from homogain.records import read_parameters, rst_table
 from homogain.table import MeasurementError, read_scalars
 from homogain.tester import OFFSET_IN_LIMIT_MV, RecordError, gain_limits, read_bank_record
@@ -193,9 +194,9 @@ def compare_spreads(values_csv, rows, spreads):
 # Columns of the bank
 
 def model_figures(parameters):
-    """Return the model's gain and its input-referred offset in volts."""
-    gain = closed_loop_gain(parameters["CS_F"], parameters["CF_F"], parameters["CP_F"], parameters["A_OTA"])
-    return gain, parameters["VOS_V"] / gain
+    """Return the model's gain and its input-referred offset in volts, at gain 4."""
+    gain = mode_gain(parameters, SPECIFICATION_GAIN)
+    return gain, output_offset(parameters, SPECIFICATION_GAIN) / gain
 
 
 def draw_columns(parameters, spreads, count=COLUMNS, seed=BANK_SEED):
@@ -210,16 +211,17 @@ def draw_columns(parameters, spreads, count=COLUMNS, seed=BANK_SEED):
 
 
 def column_parameters(parameters, gain, offset_v):
-    """Return the model's parameters of one column with its own gain and input-referred offset.
+    """Return the model's parameters of one column with its own gain and input-referred offset at gain 4.
 
     The gain is set through Cs, solved from G = Cs A / (A Cf + Cs + Cf + Cp), and
-    the offset through the output offset of a row with no signal.
+    the offset through the residual charge that gives its output offset on Cf.
     """
-    a_ota, cf, cp = parameters["A_OTA"], parameters["CF_F"], parameters["CP_F"]
+    a_ota = parameters["A_OTA"]
+    cf, cp = parameters[f"CF_G{SPECIFICATION_GAIN}_F"], parameters[f"CP_G{SPECIFICATION_GAIN}_F"]
     if not 0 < gain < a_ota:
         raise MeasurementError(f"a column gain of {gain:g} cannot be set with an OTA gain of {a_ota:g}")
     cs = gain * (a_ota * cf + cf + cp) / (a_ota - gain)
-    return dict(parameters, CS_F=cs, VOS_V=gain * offset_v, NOISE_V=0.0)
+    return dict(parameters, CS_F=cs, QOS_C=gain * offset_v * cf, NOISE_V=0.0)
 
 
 def injection_row_events(start, step, after_normal):
@@ -411,7 +413,7 @@ def report(spreads, compared, parameters, profile, draws, bank, cpu, sources, se
         "",
         f"Each column's gain is the model's gain ({gain:.6f}) times 1 + sigma/mean times a normal draw, set "
         "through its Cs, and its input-referred offset is the model's own (the output offset "
-        f"{1e3 * parameters['VOS_V']:.3f} mV over the gain, {1e6 * offset_v:.1f} uV) plus sigma times a normal "
+        f"{1e3 * output_offset(parameters, SPECIFICATION_GAIN):.3f} mV over the gain, {1e6 * offset_v:.1f} uV) plus sigma times a normal "
         f"draw. The draws come from numpy's default_rng with seed {seed}, all gains first. Each column runs "
         "a flat-field row, a test-zero row and a test-step row with the sequencer's timing of "
         f"{RESET_CLOCKS} reset and {SIGNAL_CLOCKS} signal clocks.",

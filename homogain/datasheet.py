@@ -66,11 +66,13 @@ COMMAND_SOURCES = {
 }
 
 # Figures of the model bench
-MODEL_PARAMETERS = (("cs_ff", "Cs", "fF"), ("cf_ff", "Cf", "fF"), ("cp_ff", "Cp", "fF"),
-                    ("ota_gain_db", "OTA gain", "dB"), ("tau_ns", "time constant", "ns"),
+MODEL_PARAMETERS = (("cs_ff", "Cs", "fF"),
+                    *((f"cf_g{gain}_ff", f"Cf, gain {gain}", "fF") for gain in (1, 2, 4, 8)),
+                    *((f"cp_g{gain}_ff", f"Cp, gain {gain}", "fF") for gain in (1, 2, 4, 8)),
+                    ("ota_gain_db", "OTA gain", "dB"), ("tau_ns", "time constant, gain 4", "ns"),
                     ("doublet_uv", "doublet residue after 8 time constants", "uV"),
                     ("slew_v_per_us", "slew limit", "V/us"),
-                    ("vos_mv", "offset at the output", "mV"))
+                    ("vos_mv", "offset at the output, gain 4", "mV"))
 
 NOISE_GROUPS = (("ota", "OTA"), ("bias", "bias"), ("switches", "switches"), ("drivers", "phase drivers"),
                 ("next_stage", "next stage"), ("bench", "bench pixel and sources"))

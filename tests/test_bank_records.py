@@ -119,7 +119,7 @@ def test_draws_follow_the_seed_and_the_spreads():
     gains, offsets = bank_records.draw_columns(parameters, spreads(), count=1000)
     again, _ = bank_records.draw_columns(parameters, spreads(), count=1000)
     assert np.array_equal(gains, again)
-    assert offset_v == pytest.approx(parameters["VOS_V"] / gain)
+    assert offset_v == pytest.approx(parameters["QOS_C"] / parameters["CF_G4_F"] / gain)
     assert np.std(gains / gain - 1, ddof=1) == pytest.approx(1e-3, rel=0.07)
     assert np.std(offsets, ddof=1) == pytest.approx(300e-6, rel=0.07)
     assert np.mean(offsets) == pytest.approx(offset_v, abs=3 * 300e-6 / math.sqrt(1000))
@@ -128,10 +128,10 @@ def test_draws_follow_the_seed_and_the_spreads():
 def test_column_parameters_set_the_gain_through_cs():
     parameters = read_parameters(CASES / "model_parameters.json")
     column = bank_records.column_parameters(parameters, 4.01, 300e-6)
-    gain = column["CS_F"] * column["A_OTA"] / (column["A_OTA"] * column["CF_F"] + column["CS_F"]
-                                               + column["CF_F"] + column["CP_F"])
+    gain = column["CS_F"] * column["A_OTA"] / (column["A_OTA"] * column["CF_G4_F"] + column["CS_F"]
+                                               + column["CF_G4_F"] + column["CP_G4_F"])
     assert gain == pytest.approx(4.01, rel=1e-12)
-    assert column["VOS_V"] == pytest.approx(4.01 * 300e-6)
+    assert column["QOS_C"] / column["CF_G4_F"] == pytest.approx(4.01 * 300e-6)
     assert column["NOISE_V"] == 0.0
     with pytest.raises(MeasurementError):
         bank_records.column_parameters(parameters, -4.0, 0.0)

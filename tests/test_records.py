@@ -54,9 +54,11 @@ def test_read_noise_estimate_refuses_bad_values(tmp_path, text):
 
 
 def test_read_parameters_needs_every_parameter(tmp_path):
+    print("parameters of a single Cf and an offset voltage, as the model took before its gain modes")
     path = tmp_path / "model_parameters.json"
-    path.write_text(json.dumps({"CS_F": 1e-12, "CF_F": 0.25e-12}))
-    with pytest.raises(MeasurementError, match="no CP_F"):
+    path.write_text(json.dumps({"CS_F": 1e-12, "CF_F": 0.25e-12, "CP_F": 0.1e-12, "A_OTA": 1e6, "TAU_S": 2e-8,
+                                "SLEW_V_PER_S": 3e7, "VOS_V": 2e-3, "VOUT_MAX_V": 3.3}))
+    with pytest.raises(MeasurementError, match="no CF_G1_F.*CP_G8_F.*QOS_C"):
         records.read_parameters(path)
     with pytest.raises(MeasurementError):
         records.read_parameters(tmp_path / "missing.json")

@@ -113,17 +113,26 @@ stores the OTA's offset in reset, and what remains is the charge that S_RST
 leaves on the summing node.
 
 The real-number model (model/homogain_channel_model.sv) takes the same phase
-pins as the transistors. The model bench builds its parameters at each corner
-from block runs on the same netlist (the capacitors from an AC run, the OTA's
+and gain pins as the transistors. The model bench builds its parameters at each
+corner from block runs on the same netlist (Cs, and each mode's Cf and the rest
+of its summing node, Cp, from AC runs of the four modes in one deck, the OTA's
 gain from its operating point, the time constant, slew limit and zero-row
-offset from a 1.4 us step), replays the pins and column of its own transistor
-ramp into it and compares the nine settled outputs. In the run above, the model
-bench's block runs at tt give Cs 999.9 fF, Cf 250.0 fF, Cp 110.6 fF, a time
-constant of 18.1 ns, a slew limit of 30 V/us and an output offset of 0.32 mV.
+offset from a 1.4 us step at gain 4), replays the pins and column of its own
+transistor ramp into it and compares the nine settled outputs. The time
+constant of another mode scales as 1/beta, and the output offset is the charge
+that S_RST leaves on the summing node (QOS_C) over the mode's Cf. In the run
+above, the model bench's block runs at tt give Cs 999.9 fF, Cf 250.0 fF, Cp
+110.6 fF at gain 4, a time constant of 18.1 ns, a slew limit of 30 V/us and an
+output offset of 0.32 mV. A later model_gain run at tt (`signoff sim
+signoff/homogain.toml model_gain --corner tt`) gives Cf of 999.9, 499.9, 250.0
+and 125.0 fF and Cp of 151.7, 119.7, 110.6 and 105.3 fF at gains 1, 2, 4 and 8,
+so a parked group adds a few fF of switch junctions to the summing node.
 The booster doublet leaves at most 28 uV of a 1 V step after eight time
 constants (tt), under 1/35 of the 0.1 % band, so the model leaves it out. Records too long for CI run on the model with
 `make model-records`, whose results are in doc/model_records.rst (a 1,001-level
-linearity sweep and 1,000 seeded rows of noise and offset). The datasheet,
+linearity sweep and 1,000 seeded rows of noise and offset), and `make
+model-inl`, whose INL at every gain over that gain's input range is in
+doc/model_inl.rst. The datasheet,
 doc/datasheet.rst, is written by hand around tables and plots that `make
 datasheet` generates from the same runs.
 
@@ -212,6 +221,7 @@ layout, runs the tests and then `signoff run` on every configuration in
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slacks |
 | `make flow-png` | redraws doc/sequencer_layout.png from the routed GDS |
 | `make model-records` | runs the model's long records at tt and rewrites doc/model_records.rst and its plots |
+| `make model-inl` | runs model_gain at tt, then the model's INL at every gain, and rewrites doc/model_inl.rst and doc/model_inl.png |
 | `make bank-records` | runs column_match and column_offset over 30 samples at tt, then a row of 1,000 columns on the model, and rewrites doc/bank_records.rst and doc/bank_profile.png |
 | `make datasheet` | rewrites the generated tables in doc/datasheet/ and the datasheet's plots from the last `make signoff`; doc/datasheet.rst itself is written by hand |
 | `python3 -m homogain.tester RECORD` | prints gain and offset from a tester's record of test-zero and test-step rows, of one channel or of several columns of a bank (format in doc/datasheet.rst, Production test) |
@@ -257,7 +267,7 @@ The project needs ngspice (45, with XSPICE and its Icarus co-simulation
 library), Icarus Verilog, KLayout (the program, and the klayout module of
 Python 3), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys,
 Python 3 with numpy and pytest (and matplotlib for `make datasheet`, `make
-model-records` and `make bank-records`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
+model-records`, `make model-inl` and `make bank-records`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command
 `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the pending
 list.

@@ -21,4 +21,4 @@ These inputs are written by the project for its unit tests.
 | tester/bank_*.txt | records of a bank: four columns of which two fail (bank_good), the same with its columns reordered and one column's rows tripled (bank_reordered), two unequal columns and the same with their outputs swapped (bank_two, bank_two_swapped), and one each with a column missing its step row, a repeated column, a garbled output, a column line without a whole number, a sample before the first column, a column without samples and a single column; three columns at gain 8, one beyond the gain limit (bank_gain8), and the same without its nominal_gain line (bank_gain8_unmarked) |
 | bank_records/run/ | a run folder of the column_match and column_offset benches as signoff sim leaves it: 30 samples of gain (15 at 4.004, 15 at 3.996) in run.log, 30 of offset_after_uv (15 at 400 uV, 15 at -200 uV) and of offset_before_uv (10 each at 2000, 1000 and 0 uV, a correlation coefficient of sqrt(2/3) with offset_after_uv) in post.log, nominal_gain = 4 in the column_offset run.log files, a nominal point to be passed over, and a values.csv with signoff's two spreads |
 | bank_records/short/, garbled/, unprinted/ | column_match runs with 29 samples, with a garbled gain in sample 17, and with no gain printed in sample 9; column_offset runs with 29 samples (short) and with a garbled offset_before_uv in sample 17 (garbled) |
-| bank_records/bank.toml, values_other_run.csv, model_parameters.json | the configuration rows of the two spreads, a values.csv whose gain spread is twice the samples', and the model's parameters at tt from the datasheet's model table |
+| bank_records/bank.toml, values_other_run.csv, model_parameters.json | the configuration rows of the two spreads, a values.csv whose gain spread is twice the samples', and the model's parameters of a model_gain run at tt, rounded to four digits |

@@ -9,7 +9,7 @@ LAYOUT_CELLS := ota_branch booster_n booster_p
 GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/cds_sequencer/base/6_final.gds
 
-.PHONY: all rtl rtl-test logic layout rules margins crossings layout-png flow flow-png test ramp model-records bank-records signoff datasheet clean
+.PHONY: all rtl rtl-test logic layout rules margins crossings layout-png flow flow-png test ramp model-records model-inl bank-records signoff datasheet clean
 
 all: rtl layout
 
@@ -90,6 +90,11 @@ model-records: rtl layout
 	signoff sim signoff/homogain.toml model_gain --corner tt
 	signoff sim signoff/homogain.toml noise --corner tt
 	$(PYTHON) -m homogain.records $(MODEL_GAIN_RUN)/model_gain/tt/model_parameters.json $(NOISE_RUN)/values.csv
+
+# INL of the model over each gain's input range, outside CI; a missed gain still writes its report
+model-inl: rtl layout
+	signoff sim signoff/homogain.toml model_gain --corner tt
+	$(PYTHON) -m homogain.model_inl $(MODEL_GAIN_RUN)/model_gain/tt/model_parameters.json
 
 # flat-field profile of a row of 1,000 columns on the model, outside CI; a missed record still writes its report
 BANK_RUN := $(BUILD)/signoff/homogain.sim.column_match+column_offset

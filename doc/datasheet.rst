@@ -203,6 +203,26 @@ on SN, and it no longer follows the offset before CDS.
 
 .. include:: datasheet/offset.rst
 
+Gain modes
+----------
+
+Gain 4 is the specification's mode, and every row above is judged there. The other modes trade
+range for noise: at gain 8 the input range halves and the loop is slowest (beta about 0.10), and at
+gain 1 the input range is widest and the loop's margin smallest (beta about 0.47). The gain pins
+change between rows only (the sequencer registers its gain input when a row starts), so every
+selected unit is reset in the first reset phase at a new gain.
+
+The gain of each mode comes from an operating point and an AC run of the gain_modes testbench. The
+settle testbench steps the output 1 V at gain 4 and then at gain 8 in one run, the loop testbench
+breaks the loop at gain 1 as at gain 4, and the noise estimate and the column's gain match are read
+at gains 1 and 8 beside gain 4. The test-mode rows at gains 1 and 8 use each mode's own levels
+(Production test). Gain 2 has only its gain checked. The input range is the 1.2 V output range over
+the gain. At gain 1 a full-range signal takes the column 1.2 V below its reset level, beyond the 1.1
+to 1.7 V that the column switch is sized for, so the range that the column and its pixel allow is
+the smaller one there.
+
+.. include:: datasheet/modes.rst
+
 Column bank
 -----------
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from homogain.gain import OUTPUT_RANGE_V
 from homogain.noise import measure_noise
 from homogain.offset import measure_offset
 from homogain.ramp import FULL_SCALE_V, ramp_figures, row_samples
@@ -66,6 +67,20 @@ COMMAND_SOURCES = {
 }
 
 # Figures of the model bench
+# Rows of each gain mode, as (figure, row); gain 4's are the specification's
+MODE_ROWS = {
+    1: (("phase_amplify", "phase_margin_gain1_amplify"), ("phase_reset", "phase_margin_gain1_reset"),
+        ("noise", "noise_gain1"), ("match", "column_gain_match_g1"), ("test", "test_gain_match_modes")),
+    2: (),
+    4: (("settling", "settling"), ("phase_amplify", "phase_margin_amplify"), ("phase_reset", "phase_margin_reset"),
+        ("noise", "noise"), ("match", "column_gain_match"), ("test", "test_gain_match")),
+    8: (("settling", "settling_gain8"), ("noise", "noise_gain8"), ("match", "column_gain_match_g8"),
+        ("test", "test_gain_match_modes")),
+}
+MODE_COLUMNS = (("settling", "Settling (ns)"), ("phase_amplify", "Phase margin, amplify (deg)"),
+                ("phase_reset", "Phase margin, reset (deg)"), ("noise", "Noise at 85 C (uV rms)"),
+                ("match", "Gain match (sigma/mean)"), ("test", "Test-gain match (%)"))
+
 MODEL_PARAMETERS = (("cs_ff", "Cs", "fF"),
                     *((f"cf_g{gain}_ff", f"Cf, gain {gain}", "fF") for gain in (1, 2, 4, 8)),
                     *((f"cp_g{gain}_ff", f"Cp, gain {gain}", "fF") for gain in (1, 2, 4, 8)),
@@ -805,6 +820,11 @@ def plot_settling(data, row, path):
             table = read_table(folder / "settle.dat")
             time, vout, pix = table.time(), table.column("vout"), table.column("pix")
             ph_rst, sample = table.column("ph_rst"), table.column("sample")
+
+            # keep the gain-4 row, which the gain-8 row follows
+            first_sample = logic_edges(time, sample, "rising", "sample")[0]
+            keep = time <= first_sample + 25e-9
+            time, vout, pix, ph_rst, sample = (values[keep] for values in (time, vout, pix, ph_rst, sample))
             figures = settling(time, vout, pix, ph_rst, sample)
 
             # find the pixel's 50 % point and the settled output as the measurement does
@@ -1169,6 +1189,55 @@ class Writer:
         self.prose(f"Over {len(before)} samples (input-referred, mV):")
         self.add(list_table(["Offset", "Mean", "Standard deviation", "Worst magnitude"], rows))
 
+    def modes(self):
+        """Write the table of each gain mode's figures, each from the row and run that it names."""
+        self.begin("modes", self.sources.runs)
+        names = sorted({name for rows in MODE_ROWS.values() for _, name in rows} | {"gain_modes"})
+        found = self.sources.rows(names, "the gain modes")
+        if isinstance(found, Absent):
+            return self.prose(f"The table of the gain modes is not made from these runs: {found.reason}.")
+        results = {result.row.name: result for result in found}
+
+        # gain of each mode at tt, as the gain_modes bench printed it
+        gain_result = results["gain_modes"]
+        gains = {}
+        wheres = [where for where, _ in gain_result.at_corner("tt")]
+        if gain_result.run is not None and wheres:
+            folder = gain_result.run.point("gain_modes", wheres[0])
+            with reading(folder):
+                printed = read_scalars(folder / "run.log", [f"gain_{gain}" for gain in MODE_ROWS])
+            gains = {gain: printed[f"gain_{gain}"] for gain in MODE_ROWS}
+
+        # worst value of each figure over the mode's points
+        used = {}
+        table = []
+        for gain, rows in MODE_ROWS.items():
+            cells = {}
+            for column, name in rows:
+                result = results[name]
+                values = [value for where, value in result.values
+                          if float(parse_where(where)[1].get("gain", gain)) == gain]
+                if not values:
+                    continue
+                worst = min(values) if result.row.minimum is not None and result.row.maximum is None else max(values)
+                cells[column] = number(worst)
+                used[name] = result
+            output_range = OUTPUT_RANGE_V / gain
+            table.append([str(gain), f"{output_range:g} V", number(gains[gain], 6) if gain in gains else "",
+                          *[cells.get(column, "") for column, _ in MODE_COLUMNS]])
+        header = ["Gain", "Input range", "Gain at tt", *[title for _, title in MODE_COLUMNS]]
+        self.add(list_table(header, table))
+
+        # name the run and points of every figure
+        self.prose("Each figure is the worst over the points of its row:")
+        runs = [("gain at tt", gain_result)] + [(name, result) for name, result in used.items()]
+        for what, result in runs:
+            if result.run is None:
+                continue
+            points = describe_points([where for where, _ in result.values])
+            row = "the gain_modes row" if what == "gain at tt" else f"row ``{what}``"
+            self.bullet(f"{row}, {status_text(result)}: {result.run.folder}, {result.row.bench} testbench at {points}.")
+
     def production_test(self):
         self.begin("production_test")
         data = self.sources.bench("testmode", ("test_gain_match",))
@@ -1288,7 +1357,8 @@ class Writer:
 
     def write(self):
         sections = (self.corners, self.performance, self.transfer, self.settling, self.stability, self.ota_gain,
-                    self.noise, self.offset, self.production_test, self.model, self.sequencer, self.layout,
+                    self.noise, self.offset, self.modes, self.production_test, self.model, self.sequencer,
+                    self.layout,
                     self.bank, self.runs)
         for section in sections:
             print(f"datasheet: {section.__name__}")

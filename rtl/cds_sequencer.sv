@@ -10,12 +10,15 @@ module cds_sequencer (
     input  wire       test_step,
     input  wire [7:0] reset_clocks,
     input  wire [7:0] signal_clocks,
+    input  wire [1:0] gain,
     output reg        ph_rst,
     output reg        ph_col,
     output reg        ph_ta,
     output reg        ph_tb,
     output reg        sample,
-    output reg        busy
+    output reg        busy,
+    output reg        gain1,
+    output reg        gain0
 );
 
     // Row states
@@ -33,6 +36,9 @@ module cds_sequencer (
     localparam [2:0] SRC_TA  = 3'b010;
     localparam [2:0] SRC_TB  = 3'b001;
 
+    // Gain code of the specification's mode, gain 4
+    localparam [1:0] GAIN_4  = 2'b10;
+
     reg [2:0] state;
     reg [7:0] count;
     reg       row_test;
@@ -46,6 +52,7 @@ module cds_sequencer (
     reg       step_next;
     reg [7:0] reset_next;
     reg [7:0] signal_next;
+    reg [1:0] gain_next;
     reg [2:0] source_next;
     reg [2:0] reset_source;
     reg [2:0] signal_source;
@@ -58,13 +65,15 @@ module cds_sequencer (
         step_next   = row_step;
         reset_next  = row_reset;
         signal_next = row_signal;
+        gain_next   = {gain1, gain0};
 
-        // Take mode and lengths once, when the row starts (a length of 0 counts as 1)
+        // Take mode, lengths and gain once, when the row starts (a length of 0 counts as 1)
         if (state == IDLE && start) begin
             test_next   = test_en;
             step_next   = test_step;
             reset_next  = (reset_clocks == 8'd0) ? 8'd1 : reset_clocks;
             signal_next = (signal_clocks == 8'd0) ? 8'd1 : signal_clocks;
+            gain_next   = gain;
         end
 
         reset_source  = test_next ? SRC_TA : SRC_COL;
@@ -75,10 +84,14 @@ module cds_sequencer (
         case (state)
             IDLE:
                 if (start) begin
-                    // Open a held switch other than the reset source for one clock
-                    // first. Only a row after a mode change gets this extra clock.
-                    if ({ph_col, ph_ta, ph_tb} != NONE &&
-                        {ph_col, ph_ta, ph_tb} != reset_source) begin
+                    // Spend one clock with S_RST open before the reset phase when
+                    // a held switch other than the reset source must open, or when
+                    // the gain changes. The gain pins then lead S_RST by a clock,
+                    // so the selection switches move before the reset phase, which
+                    // resets their charge.
+                    if (({ph_col, ph_ta, ph_tb} != NONE &&
+                         {ph_col, ph_ta, ph_tb} != reset_source) ||
+                        gain_next != {gain1, gain0}) begin
                         state_next = BREAK;
                     end else begin
                         state_next = RESET;
@@ -114,7 +127,8 @@ module cds_sequencer (
         // Decode the switches of the next clock
         case (state_next)
             IDLE:     source_next = {ph_col, ph_ta, ph_tb};
-            BREAK:    source_next = NONE;
+            // The clock before the reset phase keeps only the reset source
+            BREAK:    source_next = ({ph_col, ph_ta, ph_tb} == reset_source) ? reset_source : NONE;
             RESET:    source_next = reset_source;
             RELEASE:  source_next = reset_source;
             // In a test-step row S_TA opens one clock before S_TB closes
@@ -141,6 +155,7 @@ module cds_sequencer (
             ph_tb      <= 1'b0;
             sample     <= 1'b0;
             busy       <= 1'b0;
+            {gain1, gain0} <= GAIN_4;
         end else begin
             state      <= state_next;
             count      <= count_next;
@@ -152,6 +167,7 @@ module cds_sequencer (
             {ph_col, ph_ta, ph_tb} <= source_next;
             sample     <= (state_next == SAMPLE);
             busy       <= (state_next != IDLE);
+            {gain1, gain0} <= gain_next;
         end
     end
 

@@ -13,6 +13,12 @@ module cds_sequencer_tb;
     localparam [2:0] SRC_TA  = 3'b010;
     localparam [2:0] SRC_TB  = 3'b001;
 
+    // Gain codes
+    localparam [1:0] GAIN_1 = 2'b00;
+    localparam [1:0] GAIN_2 = 2'b01;
+    localparam [1:0] GAIN_4 = 2'b10;
+    localparam [1:0] GAIN_8 = 2'b11;
+
     // Modes of a row
     localparam integer NORMAL = 0;
     localparam integer STEP   = 1;
@@ -25,17 +31,19 @@ module cds_sequencer_tb;
     reg       test_step = 1'b0;
     reg [7:0] reset_clocks = 8'd24;
     reg [7:0] signal_clocks = 8'd24;
+    reg [1:0] gain = GAIN_4;
 
-    wire ph_rst, ph_col, ph_ta, ph_tb, sample, busy;
-    wire [5:0] outputs = {ph_rst, ph_col, ph_ta, ph_tb, sample, busy};
+    wire ph_rst, ph_col, ph_ta, ph_tb, sample, busy, gain1, gain0;
+    wire [7:0] outputs = {gain1, gain0, ph_rst, ph_col, ph_ta, ph_tb, sample, busy};
     wire [2:0] sources = {ph_col, ph_ta, ph_tb};
+    wire [1:0] gain_pins = {gain1, gain0};
 
     cds_sequencer dut (
         .clk(clk), .rst_n(rst_n), .start(start),
         .test_en(test_en), .test_step(test_step),
-        .reset_clocks(reset_clocks), .signal_clocks(signal_clocks),
+        .reset_clocks(reset_clocks), .signal_clocks(signal_clocks), .gain(gain),
         .ph_rst(ph_rst), .ph_col(ph_col), .ph_ta(ph_ta), .ph_tb(ph_tb),
-        .sample(sample), .busy(busy)
+        .sample(sample), .busy(busy), .gain1(gain1), .gain0(gain0)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -57,11 +65,12 @@ module cds_sequencer_tb;
 
     // Reference model: the expected outputs of every clock of a row, queued
     // when the model sees start in an idle clock
-    reg [5:0] expected_queue [0:QUEUE_DEPTH-1];
+    reg [7:0] expected_queue [0:QUEUE_DEPTH-1];
     integer   queue_head = 0;
     integer   queue_tail = 0;
     reg [2:0] model_held = NONE;
-    reg [5:0] expected = 6'b100000;
+    reg [1:0] model_gain = GAIN_4;
+    reg [7:0] expected = {GAIN_4, 6'b100000};
     integer   length_queue [0:63];
     integer   length_head = 0;
     integer   length_tail = 0;
@@ -69,14 +78,15 @@ module cds_sequencer_tb;
     integer   signal_length_of_row = 24;
     reg       step_of_row = 1'b0;
 
-    task push(input [5:0] vector);
+    task push(input [7:0] vector);
         begin
             expected_queue[queue_tail % QUEUE_DEPTH] = vector;
             queue_tail = queue_tail + 1;
         end
     endtask
 
-    task push_row(input test, input step, input [7:0] reset_length, input [7:0] signal_length);
+    task push_row(input test, input step, input [7:0] reset_length, input [7:0] signal_length,
+                  input [1:0] row_gain);
         reg [2:0] reset_source;
         reg [2:0] signal_source;
         reg [2:0] transfer_source;
@@ -89,18 +99,22 @@ module cds_sequencer_tb;
             transfer_source = (test && step) ? NONE : reset_source;
             length = rows + signals + 4;
             if (model_held != NONE && model_held != reset_source) begin
-                push({1'b0, NONE, 1'b0, 1'b1});
+                push({row_gain, 1'b0, NONE, 1'b0, 1'b1});
+                length = length + 1;
+            end else if (row_gain != model_gain) begin
+                push({row_gain, 1'b0, model_held, 1'b0, 1'b1});
                 length = length + 1;
             end
             for (i = 0; i < rows; i = i + 1)
-                push({1'b1, reset_source, 1'b0, 1'b1});
-            push({1'b0, reset_source, 1'b0, 1'b1});
-            push({1'b0, transfer_source, 1'b0, 1'b1});
+                push({row_gain, 1'b1, reset_source, 1'b0, 1'b1});
+            push({row_gain, 1'b0, reset_source, 1'b0, 1'b1});
+            push({row_gain, 1'b0, transfer_source, 1'b0, 1'b1});
             for (i = 0; i < signals; i = i + 1)
-                push({1'b0, signal_source, 1'b0, 1'b1});
-            push({1'b0, signal_source, 1'b1, 1'b1});
-            push({1'b0, signal_source, 1'b0, 1'b0});
+                push({row_gain, 1'b0, signal_source, 1'b0, 1'b1});
+            push({row_gain, 1'b0, signal_source, 1'b1, 1'b1});
+            push({row_gain, 1'b0, signal_source, 1'b0, 1'b0});
             model_held = signal_source;
+            model_gain = row_gain;
             length_queue[length_tail % 64] = length;
             length_tail = length_tail + 1;
             rows_pushed = rows_pushed + 1;
@@ -117,15 +131,16 @@ module cds_sequencer_tb;
             length_head = 0;
             length_tail = 0;
             model_held = NONE;
-            expected = 6'b100000;
+            model_gain = GAIN_4;
+            expected = {GAIN_4, 6'b100000};
         end else begin
             if (queue_head == queue_tail && start)
-                push_row(test_en, test_step, reset_clocks, signal_clocks);
+                push_row(test_en, test_step, reset_clocks, signal_clocks, gain);
             if (queue_head != queue_tail) begin
                 expected = expected_queue[queue_head % QUEUE_DEPTH];
                 queue_head = queue_head + 1;
             end else begin
-                expected = {1'b0, model_held, 1'b0, 1'b0};
+                expected = {model_gain, 1'b0, model_held, 1'b0, 1'b0};
             end
         end
     end
@@ -140,7 +155,10 @@ module cds_sequencer_tb;
     integer   gap_errors = 0;
     integer   length_errors = 0;
     integer   glitch_errors = 0;
+    integer   gain_errors = 0;
+    integer   lead_errors = 0;
     integer   rows_seen = 0;
+    reg [1:0] previous_gain = GAIN_4;
     reg [2:0] previous_sources = NONE;
     reg [2:0] strobe_sources = NONE;
     reg       row_done = 1'b0;
@@ -186,6 +204,24 @@ module cds_sequencer_tb;
 
         if ((ph_col + ph_ta + ph_tb) > 1)
             overlap_errors = overlap_errors + 1;
+
+        // The gain pins move only at a row's first clock, and never in the
+        // clock that starts the reset phase
+        if (rst_n && gain_pins !== previous_gain) begin
+            if (!(previous_busy === 1'b0 && busy === 1'b1)) begin
+                gain_errors = gain_errors + 1;
+                if (gain_errors < 4)
+                    $display("  gain pins %b -> %b away from a row's start at %0t", previous_gain,
+                             gain_pins, $time);
+            end
+            if (ph_rst === 1'b1) begin
+                lead_errors = lead_errors + 1;
+                if (lead_errors < 4)
+                    $display("  gain pins %b -> %b with S_RST closing at %0t", previous_gain,
+                             gain_pins, $time);
+            end
+        end
+        previous_gain = gain_pins;
 
         // A source may close only after a clock with every source open
         if ((sources & ~previous_sources) != NONE && previous_sources != NONE) begin
@@ -271,6 +307,8 @@ module cds_sequencer_tb;
             gap_errors = 0;
             length_errors = 0;
             glitch_errors = 0;
+            gain_errors = 0;
+            lead_errors = 0;
             rows_seen = 0;
             rows_pushed = 0;
         end
@@ -286,14 +324,16 @@ module cds_sequencer_tb;
             check(gap_errors == 0,     {name, ": gap of 2 clocks and signal length"});
             check(length_errors == 0,  {name, ": row lengths"});
             check(glitch_errors == 0,  {name, ": outputs move only at clock edges"});
+            check(gain_errors == 0,    {name, ": gain pins move only as a row starts"});
+            check(lead_errors == 0,    {name, ": gain pins lead S_RST by a clock"});
             check(rows_seen == rows_expected, {name, ": number of rows"});
             $display("%0s: %0d rows, %0d passed, %0d failed so far", name, rows_seen, passed, failed);
             clear_monitors;
         end
     endtask
 
-    // Drive the mode and lengths of the next row while the model is idle, and
-    // random values at every other clock, which the sequencer must ignore
+    // Drive the mode, gain and lengths of the next row while the model is idle,
+    // and random values at every other clock, which the sequencer must ignore
     task set_mode(input integer mode);
         begin
             test_en = (mode != NORMAL);
@@ -301,8 +341,17 @@ module cds_sequencer_tb;
         end
     endtask
 
-    task run_rows(input integer mode_count, input [8*16-1:0] modes, input [7:0] reset_length,
-                  input [7:0] signal_length);
+    function automatic [1:0] gain_code(input [7:0] digit);
+        case (digit)
+            "1":     gain_code = GAIN_1;
+            "2":     gain_code = GAIN_2;
+            "8":     gain_code = GAIN_8;
+            default: gain_code = GAIN_4;
+        endcase
+    endfunction
+
+    task run_rows(input integer mode_count, input [8*16-1:0] modes, input [8*16-1:0] gains,
+                  input [7:0] reset_length, input [7:0] signal_length);
         integer row, mode, wait_clocks;
         begin
             start = 1'b1;
@@ -314,10 +363,12 @@ module cds_sequencer_tb;
                     test_step = $random(seed);
                     reset_clocks = $random(seed);
                     signal_clocks = $random(seed);
+                    gain = $random(seed);
                     @(negedge clk);
                     wait_clocks = wait_clocks + 1;
                 end
                 set_mode(mode);
+                gain = gain_code(gains[8*(mode_count-1-row) +: 8]);
                 reset_clocks = reset_length;
                 signal_clocks = signal_length;
                 @(negedge clk);
@@ -337,42 +388,98 @@ module cds_sequencer_tb;
 
         // Reset with every input driven
         repeat (3) @(negedge clk);
-        check(outputs === 6'b100000, "only S_RST closed during reset");
+        check(outputs === {GAIN_4, 6'b100000}, "only S_RST closed and gain 4 during reset");
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        check(outputs === 6'b000000, "idle after reset with every switch open");
+        check(outputs === {GAIN_4, 6'b000000}, "idle after reset with every switch open at gain 4");
         judge_scenario("reset", 0);
 
         // Normal rows of 24 and 24 clocks, back to back
-        run_rows(3, "000", 8'd24, 8'd24);
+        run_rows(3, "000", "444", 8'd24, 8'd24);
         check(rise_period == 52, "reset phases 52 clocks apart");
         check(last_length == 52, "normal 24/24 row of 52 clocks");
         judge_scenario("normal 24/24", 3);
 
         // Normal row with a 5 us signal phase
-        run_rows(1, "0", 8'd24, 8'd100);
+        run_rows(1, "0", "4", 8'd24, 8'd100);
         check(last_length == 128, "normal 24/100 row of 128 clocks");
         judge_scenario("normal 24/100", 1);
 
         // Test rows of both lengths
-        run_rows(1, "1", 8'd24, 8'd24);
+        run_rows(1, "1", "4", 8'd24, 8'd24);
         check(last_length == 53, "test-step row after a normal row of 53 clocks");
-        run_rows(1, "2", 8'd24, 8'd24);
+        run_rows(1, "2", "4", 8'd24, 8'd24);
         check(last_length == 53, "test-zero row after a test-step row of 53 clocks");
-        run_rows(1, "1", 8'd24, 8'd24);
+        run_rows(1, "1", "4", 8'd24, 8'd24);
         check(last_length == 52, "test-step row after a test-zero row of 52 clocks");
-        run_rows(2, "22", 8'd24, 8'd100);
+        run_rows(2, "22", "44", 8'd24, 8'd100);
         check(last_length == 128, "test-zero 24/100 row after a test-zero row of 128 clocks");
         judge_scenario("test 24/24 and 24/100", 5);
 
         // Every change between normal, test step and test zero
-        run_rows(10, "0011220210", 8'd24, 8'd24);
+        run_rows(10, "0011220210", "4444444444", 8'd24, 8'd24);
         judge_scenario("mode changes", 10);
 
         // Shortest and longest lengths
-        run_rows(3, "012", 8'd0, 8'd1);
-        run_rows(2, "10", 8'd255, 8'd255);
+        run_rows(3, "012", "444", 8'd0, 8'd1);
+        run_rows(2, "10", "44", 8'd255, 8'd255);
         judge_scenario("lengths 0, 1 and 255", 5);
+
+        // Every gain, back to back
+        run_rows(5, "00000", "12488", 8'd24, 8'd24);
+        check(last_length == 52, "row at an unchanged gain of 52 clocks");
+        run_rows(1, "0", "1", 8'd24, 8'd24);
+        check(last_length == 53, "row after a gain change of 53 clocks");
+        check(gain_pins === GAIN_1, "gain 1 held after the row");
+        judge_scenario("every gain", 6);
+
+        // Gain and mode changes together and apart, and the shortest rows
+        run_rows(1, "1", "8", 8'd24, 8'd24);
+        check(last_length == 53, "row after a mode and gain change of 53 clocks");
+        run_rows(8, "21120002", "42218844", 8'd24, 8'd24);
+        run_rows(6, "012012", "812481", 8'd0, 8'd0);
+        judge_scenario("gain and mode changes", 15);
+
+        // Gain asked for in the middle of a row, with idle clocks after it
+        set_mode(NORMAL);
+        reset_clocks = 24;
+        signal_clocks = 24;
+        gain = GAIN_2;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (12) @(negedge clk);
+        gain = GAIN_8;
+        repeat (30) @(negedge clk);
+        check(busy === 1'b1 && gain_pins === GAIN_2, "gain 2 kept to the row's end after gain 8 is asked for");
+        while (queue_head != queue_tail) @(negedge clk);
+        repeat (3) @(negedge clk);
+        check(gain_pins === GAIN_2, "gain 2 kept while idle until a row starts");
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        check(busy === 1'b1 && gain_pins === GAIN_8, "gain 8 from the next row's first clock");
+        while (queue_head != queue_tail) @(negedge clk);
+        repeat (4) @(negedge clk);
+        judge_scenario("gain asked for in a row, rows apart", 2);
+
+        // Gain asked for in the middle of a row, rows back to back
+        gain = GAIN_4;
+        start = 1'b1;
+        repeat (30) @(negedge clk);
+        gain = GAIN_1;
+        repeat (10) @(negedge clk);
+        check(busy === 1'b1 && gain_pins === GAIN_4, "gain 4 kept to the row's end after gain 1 is asked for");
+        clock = 0;
+        while (gain_pins !== GAIN_1 && clock < 200) begin
+            clock = clock + 1;
+            @(negedge clk);
+        end
+        start = 1'b0;
+        while (queue_head != queue_tail) @(negedge clk);
+        repeat (4) @(negedge clk);
+        check(last_length == 53, "row at the asked gain of 53 clocks");
+        judge_scenario("gain asked for in a row, rows back to back", 2);
 
         // Start pulses, held starts and idle gaps at random, lengths 0 to 6
         for (clock = 0; clock < 3000; clock = clock + 1) begin
@@ -381,12 +488,14 @@ module cds_sequencer_tb;
                 set_mode({$random(seed)} % 3);
                 reset_clocks = {$random(seed)} % 7;
                 signal_clocks = {$random(seed)} % 7;
+                gain = $random(seed);
             end else begin
                 start = $random(seed);
                 test_en = $random(seed);
                 test_step = $random(seed);
                 reset_clocks = $random(seed);
                 signal_clocks = $random(seed);
+                gain = $random(seed);
             end
             @(negedge clk);
         end
@@ -394,19 +503,21 @@ module cds_sequencer_tb;
         while (queue_head != queue_tail) @(negedge clk);
         repeat (4) @(negedge clk);
         check(rows_pushed > 100, "random start: more than 100 rows");
-        judge_scenario("random start, mode and lengths", rows_pushed);
+        judge_scenario("random start, mode, gain and lengths", rows_pushed);
 
-        // Reset in the signal phase of a test-step row, then a normal row
+        // Reset in the signal phase of a test-step row at gain 8, then a normal row at gain 8
         set_mode(STEP);
         reset_clocks = 24;
         signal_clocks = 24;
+        gain = GAIN_8;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
         repeat (40) @(negedge clk);
-        check(ph_tb === 1'b1, "test-step signal phase before the reset");
+        check(ph_tb === 1'b1 && gain_pins === GAIN_8, "test-step signal phase at gain 8 before the reset");
         #3 rst_n = 1'b0;
-        #1 check(outputs === 6'b100000, "reset opens every BP switch and closes S_RST at once");
+        #1 check(outputs === {GAIN_4, 6'b100000},
+                 "reset opens every BP switch, closes S_RST and sets gain 4 at once");
         @(negedge clk);
         #5 rst_n = 1'b1;
         set_mode(NORMAL);

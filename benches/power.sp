@@ -6,7 +6,6 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
-.include benches/models/gain_pins.sp
 
 * Row 0 brings the channel out of power-up, row 1 carries a mid-range signal
 * and is averaged (from t0 + trow to t0 + 2 trow, written out in the control

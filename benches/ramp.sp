@@ -6,7 +6,6 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
-.include benches/models/gain_pins.sp
 
 * row timing
 * The first reset phase starts on the clock edge at 1012.5 ns and every row is

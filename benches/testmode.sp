@@ -6,7 +6,6 @@
 .include benches/models/references.sp
 .include benches/models/sequencer.sp
 .include benches/models/row_fixture.sp
-.include benches/models/gain_pins.sp
 
 * gain mode of the run
 .param gain=4

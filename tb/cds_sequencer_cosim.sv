@@ -6,8 +6,8 @@
 `timescale 1ps / 1ps
 
 module cds_sequencer_cosim (
-    input  wire [20:0] from_spice,
-    output wire [5:0]  to_spice
+    input  wire [22:0] from_spice,
+    output wire [7:0]  to_spice
 );
 
     wire       clk;
@@ -17,17 +17,18 @@ module cds_sequencer_cosim (
     wire       test_step;
     wire [7:0] reset_clocks;
     wire [7:0] signal_clocks;
-    wire       ph_rst, ph_col, ph_ta, ph_tb, sample, busy;
+    wire [1:0] gain;
+    wire       ph_rst, ph_col, ph_ta, ph_tb, sample, busy, gain1, gain0;
 
-    assign {clk, rst_n, start, test_en, test_step, reset_clocks, signal_clocks} = from_spice;
-    assign to_spice = {ph_rst, ph_col, ph_ta, ph_tb, sample, busy};
+    assign {clk, rst_n, start, test_en, test_step, reset_clocks, signal_clocks, gain} = from_spice;
+    assign to_spice = {ph_rst, ph_col, ph_ta, ph_tb, sample, busy, gain1, gain0};
 
     cds_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .start(start),
         .test_en(test_en), .test_step(test_step),
-        .reset_clocks(reset_clocks), .signal_clocks(signal_clocks),
+        .reset_clocks(reset_clocks), .signal_clocks(signal_clocks), .gain(gain),
         .ph_rst(ph_rst), .ph_col(ph_col), .ph_ta(ph_ta), .ph_tb(ph_tb),
-        .sample(sample), .busy(busy)
+        .sample(sample), .busy(busy), .gain1(gain1), .gain0(gain0)
     );
 
 endmodule

@@ -66,14 +66,14 @@ Pins
    * - GAIN1, GAIN0
      - in
      - DVDD logic
-     - gain code 00, 01, 10 or 11 for a gain of 1, 2, 4 or 8, changed only between rows
+     - gain code 00, 01, 10 or 11 for a gain of 1, 2, 4 or 8, from the sequencer's gain1 and gain0
    * - VOUT
      - out
      - 1.2 to 2.4 V
      - CDS output into the next stage
 
-The sequencer (cds_sequencer) takes clk, rst_n, start, test_en, test_step, reset_clocks[7:0] and
-signal_clocks[7:0], and drives the four phases, the next stage's sample strobe and busy.
+The sequencer (cds_sequencer) drives the phases and the gain pins. Its own ports are given under
+Sequencer.
 
 Operating conditions
 --------------------
@@ -382,9 +382,62 @@ reports to model_records.rst and bank_records.rst.
 Sequencer
 ---------
 
-The sequencer is built from the kit's 1.2 V standard cells and runs on DVDD. Its self-checking bench
-drives the channel model, its reset test counts unknown outputs in Icarus, and it goes through the
-kit's OpenROAD flow at 20 MHz, read at the slow and fast corners with a 5 % derate.
+The sequencer is built from the kit's 1.2 V standard cells and runs on DVDD. Every output is a
+register clocked by clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - row clock, 20 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, low closes S_RST, opens every source and sets gain code 10 (gain 4)
+   * - start
+     - in
+     - starts a row at a clock edge that finds the sequencer idle; held high, rows run back to back
+   * - test_en, test_step
+     - in
+     - test mode and test step of the row, taken when it starts
+   * - reset_clocks[7:0], signal_clocks[7:0]
+     - in
+     - lengths of the reset and signal phases in clocks (0 counts as 1), taken when the row starts
+   * - gain[1:0]
+     - in
+     - gain code of the row (00, 01, 10, 11 for 1, 2, 4, 8), taken when it starts
+   * - ph_rst, ph_col, ph_ta, ph_tb
+     - out
+     - phases to the channel's PH_RST, PH_COL, PH_TA and PH_TB
+   * - gain1, gain0
+     - out
+     - gain code to the channel's GAIN1 and GAIN0
+   * - sample
+     - out
+     - the next stage's sample strobe, one clock wide
+   * - busy
+     - out
+     - high from a row's first clock to its strobe
+
+The gain input is taken at the clock edge that starts a row, as test_en and the lengths are, and
+gain1 and gain0 are loaded at that same edge. A gain set while a row runs therefore waits for the
+next row, and the gain pins never move while busy is high. When the new code differs from the one
+on the pins, the row begins with one clock with S_RST open before its reset phase, so the selection
+switches move a clock ahead of S_RST and the reset phase resets their charge. At the default lengths
+such a row takes 53 clocks instead of 52. A mode change that must open the held source uses the same
+clock, and a row at an unchanged gain gets none. In that clock the output can step, up to a rail,
+because the selected Cf changes while the stage amplifies. The next stage does not sample there,
+and the reset phase brings VOUT back as it does after an overload row. Note that the transistor
+benches run at gain 4 only, so no transistor run covers a gain change.
+
+The sequencer's self-checking bench drives the channel model at every gain, with gains changed
+between rows and asked for in the middle of a row, and its reset test counts unknown outputs in
+Icarus. The sequencer goes through the kit's OpenROAD flow at 20 MHz, read at the slow and fast
+corners with a 5 % derate.
 
 .. include:: datasheet/sequencer.rst
 

@@ -90,8 +90,12 @@ its typical value.
 | logic bench failures, sequencer around the model | 0 | 0 |  | model and RTL |
 | unknown sequencer outputs after reset, Icarus | 0 | 0 |  | RTL |
 | routing violations of the sequencer | 0 | 0 |  | routed sequencer |
-| worst setup or hold slack, slow corner, 5 % derate | 0 ns at least | 0.271 ns | ss, 1.08 V, 125 C Liberty | routed sequencer |
-| worst setup or hold slack, fast corner, 5 % derate | 0 ns at least | 0.114 ns | ff, 1.32 V, -40 C Liberty | routed sequencer |
+| worst setup or hold slack, slow corner, 5 % derate | 0 ns at least | 0.272 ns | ss, 1.08 V, 125 C Liberty | routed sequencer |
+| worst setup or hold slack, fast corner, 5 % derate | 0 ns at least | 0.115 ns | ff, 1.32 V, -40 C Liberty | routed sequencer |
+
+The three rows of the routed sequencer come from a later run of `make flow`
+on the sequencer with its gain input (commit fbb55a6, 219 cells), not from
+that CI run. Both worst slacks are hold slacks.
 
 The planted faults are caught in the same runs: booster_p with its inputs
 swapped fails ota_gain_mid (-93.8 dB at fast, -20 C), Cf built of three units fails the
@@ -99,7 +103,10 @@ model's gain (2.667), the decoder selecting gain 8's unit for gain 2 fails
 the gain of each mode (20.0 % at tt), one finger of the input pair joined
 to the wrong drain fails LVS of ota_branch, S_TB closing one clock before S_TA
 opens fails the logic bench (128 failures), and the bank's fault below
-fails the held bank's current match.
+fails the held bank's current match. A later fault, gain pins that follow
+the gain input at every clock, fails the logic bench with 252 failures in
+a run of the bench with the patch applied to a copy of the sources (commit
+ab1c6e1), where the early S_TB fault gave 158.
 
 The noise figure is an estimate from .noise plus kT/C, not a periodic noise
 analysis. It is the noise of the charge that the summing node keeps when S_RST

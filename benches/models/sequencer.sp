@@ -3,12 +3,12 @@
 * The row lengths (reset_clocks, signal_clocks, 1 to 255 clocks) and the gain
 * (1, 2, 4 or 8) are instance parameters, and the mode comes in on the pins
 * test_en and test_step, so a bench can change it between rows. The sequencer
-* drives the channel's gain pins gain1 and gain0 from its own registers. The 20 MHz bench clock, rising at 12.5 ns and every
-* 50 ns after, reaches the logic's bridge straight from its source: through
-* a kit input buffer, whose fast internal edges the solver resolved at every
-* clock edge, it took about 60 of the 68 time steps of each clock period in
-* the ramp. The deck must define vdig, and $ROOT must name the project root
-* (signoff replaces it).
+* drives the channel's gain pins gain1 and gain0 from its own registers. The
+* 20 MHz bench clock, rising at 12.5 ns and every 50 ns after, reaches the
+* logic's bridge straight from its source: through a kit input buffer, whose
+* fast internal edges the solver resolved at every clock edge, it took about
+* 60 of the 68 time steps of each clock period in the ramp. The deck must
+* define vdig, and $ROOT must name the project root (signoff replaces it).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt sequencer rst_n start test_en test_step ph_rst ph_col ph_ta ph_tb sample busy gain1 gain0
@@ -38,7 +38,7 @@ vs2 s2 dvss {floor(signal_clocks/4) - 2*floor(signal_clocks/8)}
 vs1 s1 dvss {floor(signal_clocks/2) - 2*floor(signal_clocks/4)}
 vs0 s0 dvss {signal_clocks - 2*floor(signal_clocks/2)}
 
-* Set the gain bits from the parameter, code gain1 gain0 = 00, 01, 10, 11 for 1, 2, 4, 8
+* Set the gain bits, code gain1 gain0 = 00, 01, 10, 11 for 1, 2, 4, 8
 * Any other gain divides the bits by zero, so ngspice stops on the deck
 * instead of running some other mode.
 .param code={gain == 8 ? 3 : gain == 4 ? 2 : gain == 2 ? 1 : gain == 1 ? 0 : -1}

@@ -8,6 +8,13 @@
 .include benches/models/references.sp
 .include benches/models/gain_pins.sp
 
+* KLU solver
+* KLU factors the held bank's matrix in about half the time of ngspice's
+* own Sparse 1.3 (a 6 us transient of the held bank took 121 against 231 CPU
+* s at fast, 85 C, outputs within 1.2 uV), but it took over twice as long
+* as Sparse 1.3 on bank_step's clocked rows, so only this bench takes it.
+.options klu
+
 * supplies, levels and phases, ramped up together
 * S_RST and S_COL are closed and the test switches open, and no clock runs,
 * so the run is short. The groups' bias lines charge in about 1 us, and the near column's current still moves by 0.2 % between 1.5 and 3 us.

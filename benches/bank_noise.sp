@@ -26,6 +26,8 @@
 echarge charge charge_c sn_far 0 1
 echarge_c charge_c 0 xbank.xfar.xcds.cfb_c 0 0
 
+* The other bank testbenches solve with KLU, which ngspice's noise analysis
+* does not support, so this one keeps Sparse 1.3.
 .control
 set numdgt=7
 

@@ -481,8 +481,11 @@ switches move a clock ahead of S_RST and the reset phase resets their charge. At
 such a row takes 53 clocks instead of 52. A mode change that must open the held source uses the same
 clock, and a row at an unchanged gain gets none. In that clock the output can step, up to a rail,
 because the selected Cf changes while the stage amplifies. The next stage does not sample there,
-and the reset phase brings VOUT back as it does after an overload row. Note that the transistor
-benches run at gain 4 only, so no transistor run covers a gain change.
+and the reset phase brings VOUT back as it does after an overload row. Two transistor benches
+change the gain between rows: the test-mode bench at gains 1 and 8, whose co-simulated sequencer
+moves the pins from gain 4 in the first row's extra clock, and the settle bench, whose bench
+sources move them from gain 4 to 8 in the idle clock before its second row, which then settles
+within the settling_gain8 row.
 
 The sequencer's self-checking bench drives the channel model at every gain, with gains changed
 between rows and asked for in the middle of a row, and its reset test counts unknown outputs in

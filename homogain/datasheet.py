@@ -69,7 +69,7 @@ COMMAND_SOURCES = {
 # Figures of the model bench
 # Rows of each gain mode, as (figure, row); gain 4's are the specification's
 MODE_ROWS = {
-    1: (("phase_amplify", "phase_margin_gain1_amplify"), ("phase_reset", "phase_margin_gain1_reset"),
+    1: (("phase_amplify", "phase_margin_amplify_g1"), ("phase_reset", "phase_margin_reset_g1"),
         ("noise", "noise_gain1"), ("match", "column_gain_match_g1"), ("test", "test_gain_match_modes")),
     2: (),
     4: (("settling", "settling"), ("phase_amplify", "phase_margin_amplify"), ("phase_reset", "phase_margin_reset"),

@@ -51,8 +51,12 @@ save v.xbank.vfar_avdd#branch v.xbank.vnear_avdd#branch v(vout_far) v(ramp_lengt
 * channels join are all but floating (doc/design_notes.rst, Bank transients
 * crawling). On the slow ramp it stops the run with a time step too small
 * where the phase drivers' latches flip, so that ramp runs without it.
+* The fast ramp also solves with KLU, which took 115 CPU s at tt against
+* about 260 with Sparse 1.3, while on the slow ramp's 12,500 steps it took
+* 414 against about 360.
 if tramp < 10e-6
   option rshunt=1e12
+  option klu
 end
 run
 wrdata bank_startup.dat v.xbank.vfar_avdd#branch v.xbank.vnear_avdd#branch v(vout_far)

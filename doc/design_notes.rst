@@ -313,3 +313,16 @@ Offset after CDS moving with AVDD
   Half-size dummies on SN, switched the other way, leave 0.16 to 0.19 mV
   over the corners and 0.1 mV of change for the same 0.2 V (offset at
   every corner, development runs of the sensitivity).
+
+Bank benches too slow for the modes' rows
+  The modes add rows at every corner, and the CI run of the array had 0.9
+  minutes of wall time to spare, set by the bank's longest transients. A
+  6 us transient of the held bank took 231 CPU s with ngspice's own Sparse
+  1.3 solver and 121 s with KLU, with its outputs within 1.2 uV (fast,
+  85 C, development runs on bank_noise's held bank). KLU is no general
+  cure: bank_step's clocked rows at fast ran over 17 CPU minutes with it
+  against 6.9 with Sparse 1.3 before the run was stopped, the slow supply
+  ramp of bank_startup took 414 s against about 360, and ngspice's noise
+  analysis refuses it. The held bank (bank_dc, 106 s at tt against about
+  180) and bank_startup's 100 ns ramp (115 s at tt against about 260) now
+  solve with KLU, and every other deck keeps Sparse 1.3.

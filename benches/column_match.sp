@@ -8,6 +8,12 @@
 .include benches/models/held_channel.sp
 .include benches/models/gain_pins.sp
 
+.param gain=4
+
+* Keep the operating point of every AC run as a plot of its own, so that
+* each mode needs one operating point, not two.
+.option keepopinfo
+
 * bank bias with one group on its first line
 * The other 15 lines end in one diode of the group's size, so the core and
 * its cascodes carry the whole bank's load. The 0 V source reads their current.
@@ -20,7 +26,7 @@ xother_groups other_diode other_diode 0 0 sg13_hv_nmos w=22u l=2u ng=2 m=15
 * column in its amplify phase
 xcolumn avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vbn vbp vcn vcp vrn vrp
 + homogain_column
-xgain gain1 gain0 0 gain_pins gain=4
+xgain gain1 gain0 0 gain_pins gain={gain}
 xnext vout 0 next_stage
 
 * operating point of the open summing node
@@ -31,26 +37,51 @@ rdc vout sn 1e9 noisy=0
 .control
 set numdgt=9
 
-* operating point
-op
+* gain from the column at 100 kHz
+alter vfd acmag=1
+ac lin 1 100k 100k
+let gain = mag(v(vout)/v(col))
+
+* operating point of that run
+setplot previous
 let vout_op = v(vout)
 let vref_op = v(vref)
 let line_current = i(vother)/15
 echo "vout_op = $&vout_op"
 echo "vref_op = $&vref_op"
 echo "line_current_a = $&line_current"
+let vout_error = abs(vout_op - vref_op)
+set vout_error_value = $&vout_error
+setplot next
 
-* gain from the column at 100 kHz
 * A column whose output sits off VREF is not in its amplify phase, so no
 * gain is printed and the row finds no figure.
-let vout_error = abs(vout_op - vref_op)
-if vout_error < 0.05
-  alter vfd acmag=1
-  ac lin 1 100k 100k
-  let gain = mag(v(vout)/v(col))
+if $vout_error_value < 0.05
   print gain
 else
-  echo "column_match: VOUT is $&vout_error V off VREF at the operating point, no gain printed"
+  echo "column_match: VOUT is $vout_error_value V off VREF at the operating point, no gain printed"
+end
+
+* gains 1 and 8 in the same sample
+* The sample keeps its mismatch across the reset. Each operating point
+* starts from gmin stepping with reltol 1e-3 (noopiter), because the
+* default start failed at gain 1 in samples 1 and 6; a reset clears both.
+foreach mode 1 8
+  alterparam gain = $mode
+  reset
+  option noopiter reltol=1e-3
+  alter vfd acmag=1
+  ac lin 1 100k 100k
+  let gain_g{$mode} = mag(v(vout)/v(col))
+  setplot previous
+  let vout_error = abs(v(vout) - v(vref))
+  set vout_error_value = $&vout_error
+  setplot next
+  if $vout_error_value < 0.05
+    print gain_g{$mode}
+  else
+    echo "column_match: VOUT is $vout_error_value V off VREF at gain $mode, no gain printed"
+  end
 end
 
 shell python3 $ROOT/homogain/cpu_time.py

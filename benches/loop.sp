@@ -7,10 +7,12 @@
 .include benches/models/held_channel.sp
 .include benches/models/gain_pins.sp
 
+.param gain=4
+
 * channel, probe at the OTA output
 * Every feedback path of both phases passes through the OTA's output pin.
 xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vref loop_p homogain_core
-xgain gain1 gain0 0 gain_pins gain=4
+xgain gain1 gain0 0 gain_pins gain={gain}
 vloop loop_p vout dc 0 ac 1
 iloop 0 loop_p dc 0 ac 0
 xnext vout 0 next_stage
@@ -49,6 +51,35 @@ alter vloop acmag=0
 alter iloop acmag=1
 ac dec 50 1 10g
 wrdata loop_reset_i.dat v(loop_p) i(vloop)
+
+* amplify phase at gain 1
+* Each analysis finds its own operating point, so no op runs here. The
+* gain-1 operating point failed from the default start at tt and -20 C, so
+* it starts from gmin stepping with reltol 1e-3 (noopiter). A reset clears
+* both options.
+alterparam gain=1
+alterparam reset_phase=0
+reset
+option noopiter reltol=1e-3
+ac dec 50 1 10g
+wrdata loop_amplify_g1_v.dat v(loop_p) i(vloop)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 1 10g
+wrdata loop_amplify_g1_i.dat v(loop_p) i(vloop)
+
+* reset phase at gain 1
+* The selected Cf units sit on SN with CFB at VREF, so this loop carries 8
+* units against the 2 of gain 4 and depends on the gain as well.
+alterparam reset_phase=1
+reset
+option noopiter reltol=1e-3
+ac dec 50 1 10g
+wrdata loop_reset_g1_v.dat v(loop_p) i(vloop)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 1 10g
+wrdata loop_reset_g1_i.dat v(loop_p) i(vloop)
 
 shell python3 $ROOT/homogain/cpu_time.py
 .endc

@@ -7,9 +7,15 @@
 .include benches/models/held_channel.sp
 .include benches/models/gain_pins.sp
 
+.param gain=4
+
+* Keep the operating point of every AC run as a plot of its own, so that
+* the other gains read theirs without a separate op.
+.option keepopinfo
+
 * channel, probe at the OTA (+) input for the noise gain
 xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn ota_p vout homogain_core
-xgain gain1 gain0 0 gain_pins gain=4
+xgain gain1 gain0 0 gain_pins gain={gain}
 vprobe ota_p vref dc 0 ac 0
 xnext vout 0 next_stage
 
@@ -127,6 +133,82 @@ print all > noise_reset_parts.txt
 noise v(sn) vfd dec 20 1k 10g
 let noise_reset_node_v = onoise_total
 echo "noise_reset_node_v = $&noise_reset_node_v"
+
+* gains 1 and 8
+* Each mode repeats the estimate's own analyses, without the node-voltage
+* bounds and the reset phase's parts. Cs, Cl and VREF are those of gain 4.
+* Every operating point starts from gmin stepping with reltol 1e-3
+* (noopiter), because the gain-1 one failed from the default start in the
+* loop testbench at tt and -20 C. A reset clears both options.
+foreach mode 1 8
+
+  * select the mode in its signal phase
+  alterparam gain = $mode
+  alterparam reset_phase = 0
+  reset
+  option noopiter reltol=1e-3
+
+  * closed-loop gain at 100 kHz
+  alter vfd acmag=1
+  ac lin 1 100k 100k
+  let gain_col = mag(v(vout)/v(col))
+  set gain_col_value = $&gain_col
+
+  * read the selected groups at that run's operating point
+  setplot previous
+  let vout_op = v(vout)
+  echo "vout_op_g{$mode} = $&vout_op"
+  let cf_a = @c.xchannel.xframe.xcds.xcfa1.c1[capacitance]
+  let cf_b = @c.xchannel.xframe.xcds.xcfb1.c1[capacitance]
+  let cf_c = @c.xchannel.xframe.xcds.xcfc1.c1[capacitance] + @c.xchannel.xframe.xcds.xcfc2.c1[capacitance]
+  let cf_d = @c.xchannel.xframe.xcds.xcfd1.c1[capacitance] + @c.xchannel.xframe.xcds.xcfd2.c1[capacitance]
+  let cf_d = cf_d + @c.xchannel.xframe.xcds.xcfd3.c1[capacitance] + @c.xchannel.xframe.xcds.xcfd4.c1[capacitance]
+  let cf_a = cf_a*(v(xchannel.xframe.xcds.en_a) gt v(avdd)/2)
+  let cf_b = cf_b*(v(xchannel.xframe.xcds.en_b) gt v(avdd)/2)
+  let cf_c = cf_c*(v(xchannel.xframe.xcds.en_c) gt v(avdd)/2)
+  let cf_d = cf_d*(v(xchannel.xframe.xcds.en_d) gt v(avdd)/2)
+  let cf = cf_a + cf_b + cf_c + cf_d
+  set cf_value = $&cf
+  let cfb_gain_a = -cf_a/$cs_value
+  let cfb_gain_b = -cf_b/$cs_value
+  let cfb_gain_c = -cf_c/$cs_value
+  let cfb_gain_d = -cf_d/$cs_value
+  set cfb_gain_a_value = $&cfb_gain_a
+  set cfb_gain_b_value = $&cfb_gain_b
+  set cfb_gain_c_value = $&cfb_gain_c
+  set cfb_gain_d_value = $&cfb_gain_d
+
+  * parasitic at SN from the noise gain
+  alter vfd acmag=0
+  alter vprobe acmag=1
+  ac lin 1 100k 100k
+  let cp = $cs_value*((mag(v(vout)) - 1)/$gain_col_value - 1)
+  let charge_gain = 1 + ($cf_value + cp)/$cs_value
+  set charge_gain_value = $&charge_gain
+  echo "channel_gain_g{$mode} = $gain_col_value"
+  echo "cf_f_g{$mode} = $cf_value"
+  echo "cp_f_g{$mode} = $&cp"
+  alter vprobe acmag=0
+
+  * signal phase: what the next stage's capacitor holds
+  noise v(xnext.hold) vfd dec 20 1k 10g 1
+  let noise_signal_v = onoise_total
+  echo "noise_signal_g{$mode}_v = $&noise_signal_v"
+  print all > noise_signal_g{$mode}_parts.txt
+
+  * reset phase: the charge that SN keeps
+  alterparam reset_phase = 1
+  reset
+  option noopiter reltol=1e-3
+  alter echarge gain = $charge_gain_value
+  alter echarge_a gain = $cfb_gain_a_value
+  alter echarge_b gain = $cfb_gain_b_value
+  alter echarge_c gain = $cfb_gain_c_value
+  alter echarge_d gain = $cfb_gain_d_value
+  noise v(charge, xchannel.xframe.xcds.bp) vfd dec 20 1k 10g
+  let noise_reset_v = onoise_total
+  echo "noise_reset_g{$mode}_v = $&noise_reset_v"
+end
 
 shell python3 $ROOT/homogain/cpu_time.py
 .endc

@@ -16,6 +16,12 @@ GROUPS = ("ota", "bias", "switches", "drivers", "next_stage", "bench")
 ESTIMATE_NOTE = ("vn_in_uv is an estimate from .noise plus kT/C,"
                  " not a periodic noise analysis of the clocked channel;"
                  " vn_node_bound_uv is the node-voltage reading, a bound")
+MODES_NOTE = "vn_in_g1_uv and vn_in_g8_uv are the same estimate at gains 1 and 8"
+
+# gains that the noise testbench runs beside gain 4, and what each prints
+OTHER_GAINS = (1, 8)
+MODE_SCALARS = ("vout_op", "channel_gain", "cf_f", "cp_f")
+MODE_NOISE = ("noise_signal", "noise_reset")
 
 # The measured gain must lie within this share of Cs/Cf. The OTA's finite
 # gain takes well under 1 % off, so a larger difference means that cf_f is
@@ -150,6 +156,19 @@ def estimate_terms(noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channe
             "sample": math.sqrt(sample_power) / channel_gain, "switch_floor": switch_floor}
 
 
+def check_readings(vout_op, vref_op, cs_f, cf_f, cp_f, cl_f, channel_gain, readings):
+    """Refuse an operating point off VREF, a capacitor, gain or noise reading that cannot be."""
+    if abs(vout_op - vref_op) > OPERATING_POINT_WINDOW_V:
+        raise MeasurementError(
+            f"vout_op {vout_op:.4f} V is {1e3 * abs(vout_op - vref_op):.1f} mV from vref_op,"
+            f" more than {1e3 * OPERATING_POINT_WINDOW_V:.0f} mV, so the signal-phase .noise is not valid")
+    if min(cs_f, cf_f, cl_f) <= 0 or cp_f < 0:
+        raise MeasurementError("cs_f, cf_f and cl_f must be positive and cp_f not negative")
+    check_gain(channel_gain, cs_f, cf_f)
+    if min(readings) < 0:
+        raise MeasurementError("a noise reading is negative")
+
+
 def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v,
                    cs_f, cf_f, cp_f, cl_f, channel_gain, vout_op, vref_op, temp_c, next_stage_v=0.0):
     """Return the input-referred noise estimate and its terms, in uV.
@@ -159,15 +178,8 @@ def noise_estimate(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_sign
     and next_stage_v the share of it from the next stage's own switch.
     channel_gain is the closed-loop gain that the bench measures.
     """
-    if abs(vout_op - vref_op) > OPERATING_POINT_WINDOW_V:
-        raise MeasurementError(
-            f"vout_op {vout_op:.4f} V is {1e3 * abs(vout_op - vref_op):.1f} mV from vref_op,"
-            f" more than {1e3 * OPERATING_POINT_WINDOW_V:.0f} mV, so the signal-phase .noise is not valid")
-    if min(cs_f, cf_f, cl_f) <= 0 or cp_f < 0:
-        raise MeasurementError("cs_f, cf_f and cl_f must be positive and cp_f not negative")
-    check_gain(channel_gain, cs_f, cf_f)
-    if min(noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v, next_stage_v) < 0:
-        raise MeasurementError("a noise reading is negative")
+    check_readings(vout_op, vref_op, cs_f, cf_f, cp_f, cl_f, channel_gain,
+                   (noise_reset_v, noise_reset_node_v, noise_signal_v, noise_signal_node_v, next_stage_v))
     kt = BOLTZMANN * (temp_c + 273.15)
     sense_node = cs_f + cf_f + cp_f
     terms = estimate_terms(noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channel_gain, temp_c,
@@ -206,4 +218,58 @@ def measure_noise(run_dir, temp_c):
         figures[f"reset_{group}_uv"] = value
     for group, value in contributors(signal_parts, 1.0 / values["channel_gain"]).items():
         figures[f"signal_{group}_uv"] = value
+    return figures
+
+
+def mode_estimate(gain, noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channel_gain, vout_op, vref_op,
+                  temp_c, next_stage_v=0.0):
+    """Return the estimate and its terms at another gain, in uV, without the node-voltage bound.
+
+    gain is the mode's nominal gain, which the measured channel_gain must
+    be within GAIN_AGREEMENT of, so that a figure never carries another
+    mode's name.
+    """
+    check_readings(vout_op, vref_op, cs_f, cf_f, cp_f, cl_f, channel_gain,
+                   (noise_reset_v, noise_signal_v, next_stage_v))
+    if abs(channel_gain / gain - 1) > GAIN_AGREEMENT:
+        raise MeasurementError(f"channel_gain {channel_gain:.5g} is more than {100 * GAIN_AGREEMENT:.0f} %"
+                               f" from gain {gain}, so the run is not in that mode")
+    terms = estimate_terms(noise_reset_v, noise_signal_v, cs_f, cf_f, cp_f, cl_f, channel_gain, temp_c,
+                           next_stage_v)
+    total = math.sqrt(sum(terms[name] ** 2 for name in ("reset", "signal", "sample")))
+    return {"vn_in_uv": 1e6 * total, "vn_reset_uv": 1e6 * terms["reset"],
+            "vn_signal_uv": 1e6 * terms["signal"], "vn_sample_uv": 1e6 * terms["sample"]}
+
+
+def measure_mode(run_dir, temp_c, gain):
+    """Return the estimate of one other gain from its lines in run.log and its signal-phase parts."""
+    run_dir = Path(run_dir)
+    suffix = f"_g{gain}"
+    names = {f"{name}{suffix}": name for name in MODE_SCALARS}
+    names.update({f"{name}{suffix}_v": f"{name}_v" for name in MODE_NOISE})
+    names.update({name: name for name in ("cs_f", "cl_f", "vref_op")})
+    printed = read_scalars(run_dir / "run.log", list(names))
+    values = {names[name]: value for name, value in printed.items()}
+
+    # check that the parts belong to the printed total
+    parts_path = run_dir / f"noise_signal{suffix}_parts.txt"
+    total, parts = read_parts(parts_path)
+    if not math.isclose(values["noise_signal_v"], total, rel_tol=1e-4):
+        raise MeasurementError(f"noise_signal{suffix}_v is {values['noise_signal_v']:.6g} V"
+                               f" but {parts_path.name} has {total:.6g} V")
+
+    next_stage = math.sqrt(sum(value ** 2 for instance, value in parts.items()
+                               if group_of(instance) == "next_stage"))
+    figures = mode_estimate(gain, temp_c=temp_c, next_stage_v=next_stage, **values)
+    return {name.replace("_uv", f"{suffix}_uv"): value for name, value in figures.items()}
+
+
+def measure_noise_modes(run_dir, temp_c):
+    """Return the gain-4 figures of measure_noise and the estimates at the other gains."""
+    figures = measure_noise(run_dir, temp_c)
+    modes = {gain: measure_mode(run_dir, temp_c, gain) for gain in OTHER_GAINS}
+    for gain in OTHER_GAINS:
+        figures[f"vn_in_g{gain}_uv"] = modes[gain].pop(f"vn_in_g{gain}_uv")
+    for gain in OTHER_GAINS:
+        figures.update(modes[gain])
     return figures

@@ -7,7 +7,7 @@ from homogain.bank import measure_bank_dc, measure_bank_startup, measure_bank_st
 from homogain.bank_noise import ESTIMATE_NOTE as BANK_NOISE_NOTE, measure_bank_noise
 from homogain.column_offset import measure_column_offset
 from homogain.gain import measure_gain_modes
-from homogain.noise import ESTIMATE_NOTE, measure_noise
+from homogain.noise import ESTIMATE_NOTE, MODES_NOTE, measure_noise_modes
 from homogain.offset import measure_offset
 from homogain.ramp import measure_ramp
 from homogain.settling import measure_settle
@@ -35,7 +35,7 @@ def _temperature():
 def run(bench, run_dir):
     """Return the figures of a bench and the plain lines to print after them."""
     if bench == "noise":
-        return measure_noise(run_dir, _temperature()), [ESTIMATE_NOTE]
+        return measure_noise_modes(run_dir, _temperature()), [ESTIMATE_NOTE, MODES_NOTE]
     if bench == "bank_noise":
         return measure_bank_noise(run_dir, _temperature()), [BANK_NOISE_NOTE]
     measures = {"ramp": measure_ramp, "settle": measure_settle, "loop": measure_loop,

@@ -22,6 +22,9 @@ current injection, and writes one file after each:
 
 and the same pair for the reset phase as loop_reset_v.dat and
 loop_reset_i.dat, after setting acmag back to 1 on vloop and 0 on iloop.
+The channel's loop testbench runs both phases in gain 4, the
+specification's mode, and again in gain 1, whose pairs are named
+loop_amplify_g1_* and loop_reset_g1_*.
 Every file holds frequency, the complex voltage of loop_p and the complex
 current of vloop. In ngspice i(vloop) flows from loop_p into the + terminal,
 through the source and out into loop_n. Set wr_singlescale, wr_vecnames and
@@ -108,16 +111,26 @@ def phase_loop_gain(run_dir, phase, voltage=VOLTAGE, current=CURRENT):
     return frequency, loop_gain
 
 
+# loops of the channel's testbench, gain 4 first
+LOOP_RUNS = (("amplify", "reset"), ("amplify_g1", "reset_g1"))
+
+
 def measure_loop(run_dir):
+    """Return the margin, unity-gain frequency and DC gain of every loop, by mode."""
     figures = {}
-    for phase in ("amplify", "reset"):
-        margin, unity, dc_gain = phase_margin(*phase_loop_gain(run_dir, phase))
-        figures[f"pm_{phase}_deg"] = margin
-        figures[f"ugf_{phase}_mhz"] = unity / 1e6
-        figures[f"dc_loop_gain_{phase}_db"] = dc_gain
-    order = ["pm_amplify_deg", "pm_reset_deg", "ugf_amplify_mhz", "ugf_reset_mhz",
-             "dc_loop_gain_amplify_db", "dc_loop_gain_reset_db"]
-    return {name: figures[name] for name in order}
+    for runs in LOOP_RUNS:
+        measured = {}
+        for run in runs:
+            margin, unity, dc_gain = phase_margin(*phase_loop_gain(run_dir, run))
+            measured[f"pm_{run}_deg"] = margin
+            measured[f"ugf_{run}_mhz"] = unity / 1e6
+            measured[f"dc_loop_gain_{run}_db"] = dc_gain
+
+        # keep each mode's figures in the order of the gain-4 ones
+        for prefix, unit in (("pm", "deg"), ("ugf", "mhz"), ("dc_loop_gain", "db")):
+            for run in runs:
+                figures[f"{prefix}_{run}_{unit}"] = measured[f"{prefix}_{run}_{unit}"]
+    return figures
 
 
 # probe columns of the two booster loops, broken at each booster's output

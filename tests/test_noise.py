@@ -2,7 +2,8 @@
 
 import pytest
 
-from homogain.noise import contributors, group_of, measure_noise, noise_estimate, read_parts
+from homogain.noise import (contributors, group_of, measure_mode, measure_noise, measure_noise_modes, mode_estimate,
+                            noise_estimate, read_parts)
 from homogain.table import MeasurementError
 
 # At 85 C kT is 4.9448e-21 J. At gain 4 the switch floor on Cs + Cf + Cp =
@@ -246,3 +247,99 @@ def test_missing_scalar_fails(tmp_path):
     (tmp_path / "run.log").write_text("noise_reset_v = 1e-4\nnoise_signal_v = 2e-4\ncs_f = 1e-12\n")
     with pytest.raises(MeasurementError, match="is not printed"):
         measure_noise(tmp_path, 85.0)
+
+
+# terms of the other gains, without the node readings
+def mode_values(bench):
+    return {name: value for name, value in bench.items() if not name.endswith("_node_v")}
+
+
+@pytest.mark.parametrize("gain, bench, expected", [(1, GAIN_1, 235.2209), (8, GAIN_8, 103.4517)])
+def test_mode_estimate_matches_the_gain_4_formula(gain, bench, expected):
+    figures = mode_estimate(gain, noise_reset_v=100e-6, **mode_values(bench))
+    print(f"gain {gain}: {figures}")
+    assert figures["vn_in_uv"] == pytest.approx(expected, abs=1e-3)
+    assert "vn_node_bound_uv" not in figures
+
+
+@pytest.mark.parametrize("gain, bench", [(8, GAIN_1), (1, GAIN_8), (1, dict(BENCH, cf_f=0.5e-12, channel_gain=2.0))])
+def test_mode_estimate_of_another_mode_fails(gain, bench):
+    print(f"a run at gain {bench['channel_gain']:g} is refused as gain {gain}")
+    with pytest.raises(MeasurementError, match="not in that mode"):
+        mode_estimate(gain, noise_reset_v=100e-6, **mode_values(bench))
+
+
+def test_mode_estimate_refuses_an_operating_point_off_vref():
+    with pytest.raises(MeasurementError, match="more than 50 mV"):
+        mode_estimate(1, noise_reset_v=100e-6, **mode_values(dict(GAIN_1, vout_op=1.3)))
+
+
+# gain 1: reset 200 uV above its floor sqrt(kT 2.14 pF)/1 pF = 102.8682, signal 150/1, and the
+# next stage's switch covers its kT/C; gain 8: reset 120 above 77.5108, signal 400/8, sample 70.3192/8
+MODE_LINES = {1: {"vout_op_g1": 1.21, "channel_gain_g1": 1.0, "cf_f_g1": 1e-12, "cp_f_g1": 0.14e-12,
+                  "noise_signal_g1_v": 150e-6, "noise_reset_g1_v": 200e-6},
+              8: {"vout_op_g8": 1.19, "channel_gain_g8": 8.0, "cf_f_g8": 0.125e-12, "cp_f_g8": 0.09e-12,
+                  "noise_signal_g8_v": 400e-6, "noise_reset_g8_v": 120e-6}}
+MODE_PARTS = {1: "onoise_total = 1.5e-04\nonoise_total_n.xnext.xrsw.nr1 = 9.0e+00\n"
+                 "onoise_total_n.xnext.xrsw.nr1_body thermal noise = 1.5e-04\n",
+              8: "onoise_total = 4.0e-04\nonoise_total_n.xchannel.xota.xm1.m = 9.0e+00\n"
+                 "onoise_total_n.xchannel.xota.xm1.m_idid = 4.0e-04\n"}
+
+
+def write_mode_run(tmp_path, lines=MODE_LINES, parts=MODE_PARTS):
+    write_run(tmp_path)
+    with open(tmp_path / "run.log", "a") as log:
+        for gain in lines:
+            log.write("".join(f"{name} = {value:e}\n" for name, value in lines[gain].items()))
+    for gain, text in parts.items():
+        write_parts(tmp_path / f"noise_signal_g{gain}_parts.txt", text)
+
+
+def test_noise_run_with_other_gains(tmp_path):
+    write_mode_run(tmp_path)
+    figures = measure_noise_modes(tmp_path, 85.0)
+    print(f"noise run with gains 1 and 8: {figures}")
+    assert figures["vn_in_uv"] == pytest.approx(84.2067, abs=1e-3)
+    assert figures["vn_in_g1_uv"] == pytest.approx(250.0, abs=1e-3)
+    assert figures["vn_sample_g1_uv"] == 0
+    assert figures["vn_in_g8_uv"] == pytest.approx(130.2968, abs=1e-3)
+    assert figures["vn_signal_g8_uv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["vn_sample_g8_uv"] == pytest.approx(8.7899, abs=1e-3)
+    names = list(figures)
+    assert names.index("vn_in_g1_uv") == names.index("vn_in_g8_uv") - 1
+
+
+def test_swapped_gain_lines_fail(tmp_path):
+    write_mode_run(tmp_path, lines={1: {name.replace("g8", "g1"): value for name, value in MODE_LINES[8].items()},
+                                    8: {name.replace("g1", "g8"): value for name, value in MODE_LINES[1].items()}},
+                   parts={1: MODE_PARTS[8], 8: MODE_PARTS[1]})
+    with pytest.raises(MeasurementError, match="not in that mode"):
+        measure_noise_modes(tmp_path, 85.0)
+
+
+def test_missing_gain_8_line_fails(tmp_path):
+    lines = {1: MODE_LINES[1], 8: {name: value for name, value in MODE_LINES[8].items() if name != "cp_f_g8"}}
+    write_mode_run(tmp_path, lines=lines)
+    with pytest.raises(MeasurementError, match="cp_f_g8 is not printed"):
+        measure_noise_modes(tmp_path, 85.0)
+
+
+def test_missing_gain_1_parts_fail(tmp_path):
+    write_mode_run(tmp_path, parts={8: MODE_PARTS[8]})
+    with pytest.raises(MeasurementError, match="noise_signal_g1_parts.txt: cannot read"):
+        measure_mode(tmp_path, 85.0, 1)
+
+
+def test_gain_8_parts_of_another_run_fail(tmp_path):
+    write_mode_run(tmp_path, parts={1: MODE_PARTS[1], 8: MODE_PARTS[1]})
+    with pytest.raises(MeasurementError, match="noise_signal_g8_v is 0.0004 V but noise_signal_g8_parts.txt"):
+        measure_mode(tmp_path, 85.0, 8)
+
+
+def test_garbled_gain_1_reading_fails(tmp_path):
+    write_mode_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("noise_reset_g1_v = 2.000000e-04", "noise_reset_g1_v = 2.0e-O4"))
+    with pytest.raises(MeasurementError, match="noise_reset_g1_v is not a number"):
+        measure_noise_modes(tmp_path, 85.0)
+

@@ -22,13 +22,29 @@ cl_f = 1e-12
 channel_gain = 4
 vout_op = 1.21
 vref_op = 1.2
+vout_op_g1 = 1.21
+channel_gain_g1 = 1
+cf_f_g1 = 1e-12
+cp_f_g1 = 1.4e-13
+noise_signal_g1_v = 1.5e-04
+noise_reset_g1_v = 2.0e-04
+vout_op_g8 = 1.19
+channel_gain_g8 = 8
+cf_f_g8 = 1.25e-13
+cp_f_g8 = 9e-14
+noise_signal_g8_v = 4.0e-04
+noise_reset_g8_v = 1.2e-04
 """
 
 NOISE_PARTS = {
     "noise_reset_parts.txt": "onoise_total = 1.0e-04\nonoise_total_n.xchannel.xota.xm1.m = 9.0e+00\n"
                              "onoise_total_n.xchannel.xota.xm1.m_idid = 1.0e-04\n",
     "noise_signal_parts.txt": "onoise_total = 2.0e-04\nonoise_total_n.xnext.xrsw.nr1 = 9.0e+00\n"
-                              "onoise_total_n.xnext.xrsw.nr1_body thermal noise = 2.0e-04\n"}
+                              "onoise_total_n.xnext.xrsw.nr1_body thermal noise = 2.0e-04\n",
+    "noise_signal_g1_parts.txt": "onoise_total = 1.5e-04\nonoise_total_n.xnext.xrsw.nr1 = 9.0e+00\n"
+                                 "onoise_total_n.xnext.xrsw.nr1_body thermal noise = 1.5e-04\n",
+    "noise_signal_g8_parts.txt": "onoise_total = 4.0e-04\nonoise_total_n.xchannel.xota.xm1.m = 9.0e+00\n"
+                                 "onoise_total_n.xchannel.xota.xm1.m_idid = 4.0e-04\n"}
 
 
 def write_noise_run(run_dir):
@@ -56,7 +72,11 @@ def test_noise_prints_figures_and_note(monkeypatch, capsys, tmp_path):
     assert out[0] == "vn_in_uv = 111.8034"
     assert [line.split(" = ")[0] for line in out[1:4]] == ["vn_reset_uv", "vn_signal_uv", "vn_sample_uv"]
     assert "vn_node_bound_uv = 216.6571" in out
-    assert "estimate from .noise plus kT/C" in out[-1] and " = " not in out[-1]
+    # gain 1: reset 200 above its 102.87 floor, signal 150/1, no kT/C shortfall; gain 8: 120, 400/8, 70.3192/8
+    assert "vn_in_g1_uv = 250" in out
+    assert "vn_in_g8_uv = 130.2968" in out
+    assert "estimate from .noise plus kT/C" in out[-2] and " = " not in out[-2]
+    assert "gains 1 and 8" in out[-1] and " = " not in out[-1]
 
 
 def test_noise_without_temperature_fails(monkeypatch, capsys, tmp_path):

@@ -21,10 +21,10 @@ CF, CS, CG = 250e-15, 1e-12, 100e-15
 G_OPEN, G_CLOSED = 1e-12, 1 / 2e3
 
 
-def closed_form(frequency, switch):
+def closed_form(frequency, switch, cf=CF):
     """Return T of the network, broken at the first stage's input, in closed form."""
     s = 2j * np.pi * np.asarray(frequency)
-    feedback = s * CF + switch
+    feedback = s * cf + switch
     shunt = s * (CS + CG)
     load = 1 / (R_LOAD + 1 / (s * C_LOAD))
     output = GO + s * CL + load + feedback * shunt / (feedback + shunt)
@@ -116,18 +116,23 @@ def probe_runs(frequency, switch, plus, minus, cgd=0.0):
 
 FREQUENCY = np.logspace(0, 10, 501)
 
+# runs of the toy deck: gain 4 with Cf of 250 fF, gain 1 with 1 pF
+CF_GAIN_1 = 1e-12
+TOY_RUNS = (("amplify", G_OPEN, CF), ("reset", G_CLOSED, CF),
+            ("amplify_g1", G_OPEN, CF_GAIN_1), ("reset_g1", G_CLOSED, CF_GAIN_1))
 
-def reference_margin(switch):
+
+def reference_margin(switch, cf=CF):
     """Return the phase margin and unity-gain frequency of the closed form by bisection."""
     low, high = 0.0, 10.0
     for _ in range(100):
         middle = 0.5 * (low + high)
-        if abs(closed_form(10 ** middle, switch)) > 1:
+        if abs(closed_form(10 ** middle, switch, cf)) > 1:
             low = middle
         else:
             high = middle
     unity = 10 ** low
-    return 180 + np.degrees(np.angle(closed_form(unity, switch))), unity
+    return 180 + np.degrees(np.angle(closed_form(unity, switch, cf))), unity
 
 
 @pytest.mark.parametrize("plus, minus", [("gate", "fb"), ("fb", "gate")])
@@ -228,15 +233,16 @@ def test_ngspice_toy_loop(tmp_path):
     figures = measure_loop(tmp_path)
     print(f"ngspice toy loop: {figures}")
 
-    for phase, switch in (("amplify", G_OPEN), ("reset", G_CLOSED)):
-        expected_margin, expected_unity = reference_margin(switch)
-        assert figures[f"pm_{phase}_deg"] == pytest.approx(expected_margin, abs=0.2)
-        assert figures[f"ugf_{phase}_mhz"] == pytest.approx(expected_unity / 1e6, rel=2e-3)
-        assert figures[f"dc_loop_gain_{phase}_db"] == pytest.approx(
-            20 * np.log10(abs(closed_form(1.0, switch))), abs=0.01)
+    for run, switch, cf in TOY_RUNS:
+        expected_margin, expected_unity = reference_margin(switch, cf)
+        assert figures[f"pm_{run}_deg"] == pytest.approx(expected_margin, abs=0.2)
+        assert figures[f"ugf_{run}_mhz"] == pytest.approx(expected_unity / 1e6, rel=2e-3)
+        assert figures[f"dc_loop_gain_{run}_db"] == pytest.approx(
+            20 * np.log10(abs(closed_form(1.0, switch, cf))), abs=0.01)
 
-    # the reset phase is the harder loop
+    # the reset phase is the harder loop, and gain 1 crosses over faster
     assert figures["pm_reset_deg"] < figures["pm_amplify_deg"] - 10
+    assert figures["ugf_amplify_g1_mhz"] > 1.5 * figures["ugf_amplify_mhz"]
 
 
 def write_probe_files(directory, name, frequency, runs, voltage, current):
@@ -295,3 +301,32 @@ def test_booster_loops_in_the_cds_loop_need_both_phases(tmp_path):
                           probe_runs(frequency, G_OPEN, "gate", "fb"), voltage, current)
     with pytest.raises(MeasurementError, match="cannot read"):
         measure_boost_loops_cds(tmp_path)
+
+
+def write_loop_runs(directory, runs):
+    """Write the probe files of the channel's loops, one (name, switch) pair a loop."""
+    frequency = FREQUENCY[::5]
+    for name, switch in runs:
+        write_probe_files(directory, name, frequency, probe_runs(frequency, switch, "gate", "fb"),
+                          "v(loop_p)", "i(vloop)")
+
+
+@pytest.mark.parametrize("amplify_g1, reset_g1", [(G_OPEN, G_CLOSED), (G_CLOSED, G_OPEN)])
+def test_gain_1_loops_read_their_own_files(tmp_path, amplify_g1, reset_g1):
+    # the gain-1 files hold unequal loops in both orders, so a swap of files or names shows
+    write_loop_runs(tmp_path, [("amplify", G_OPEN), ("reset", G_CLOSED),
+                               ("amplify_g1", amplify_g1), ("reset_g1", reset_g1)])
+    figures = measure_loop(tmp_path)
+    print(f"gain-1 loops {amplify_g1:.0e} S and {reset_g1:.0e} S: {figures}")
+    for run, switch in (("amplify", G_OPEN), ("reset", G_CLOSED), ("amplify_g1", amplify_g1),
+                        ("reset_g1", reset_g1)):
+        expected_margin, expected_unity = reference_margin(switch)
+        assert figures[f"pm_{run}_deg"] == pytest.approx(expected_margin, abs=0.5)
+        assert figures[f"ugf_{run}_mhz"] == pytest.approx(expected_unity / 1e6, rel=1e-2)
+    assert list(figures)[:2] == ["pm_amplify_deg", "pm_reset_deg"]
+
+
+def test_loop_without_its_gain_1_runs_fails(tmp_path):
+    write_loop_runs(tmp_path, [("amplify", G_OPEN), ("reset", G_CLOSED), ("amplify_g1", G_OPEN)])
+    with pytest.raises(MeasurementError, match="loop_reset_g1_v.dat: cannot read"):
+        measure_loop(tmp_path)

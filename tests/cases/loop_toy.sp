@@ -46,5 +46,28 @@ alter vloop acmag=0
 alter iloop acmag=1
 ac dec 50 1 10g
 wrdata loop_reset_i.dat v(loop_p) i(vloop)
+
+* amplify phase at gain 1, Cf four times larger
+alter cf c=1p
+alter rsw r=1e12
+alter vloop acmag=1
+alter iloop acmag=0
+ac dec 50 1 10g
+wrdata loop_amplify_g1_v.dat v(loop_p) i(vloop)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 1 10g
+wrdata loop_amplify_g1_i.dat v(loop_p) i(vloop)
+
+* reset phase at gain 1
+alter rsw r=2k
+alter vloop acmag=1
+alter iloop acmag=0
+ac dec 50 1 10g
+wrdata loop_reset_g1_v.dat v(loop_p) i(vloop)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 1 10g
+wrdata loop_reset_g1_i.dat v(loop_p) i(vloop)
 .endc
 .end

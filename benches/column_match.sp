@@ -10,6 +10,20 @@
 
 .param gain=4
 
+* operating-point aids of the other gains
+* The gain-1 operating point failed in 7 of 30 column_match samples and in
+* the loop testbench at tt and -20 C, and no solver option (noopiter,
+* reltol, abstol, gminfactor) mended every case. These two aids made every
+* one of them converge, so the other gains take both and gain 4 runs
+* without them. The 1e9 H inductor holds SN at VOUT in DC and is open above
+* 1 Hz (6.3 Gohm), and the nodeset starts the level shifters of the gain
+* bits in their state.
+.if (gain != 4)
+lservo vout sn 1e9
+.nodeset v(xcolumn.xcds.g1)={gain >= 4 ? vdd : 0} v(xcolumn.xcds.g1_b)={gain >= 4 ? 0 : vdd}
++ v(xcolumn.xcds.g0)={gain == 2 || gain == 8 ? vdd : 0} v(xcolumn.xcds.g0_b)={gain == 2 || gain == 8 ? 0 : vdd}
+.endif
+
 * Keep the operating point of every AC run as a plot of its own, so that
 * each mode needs one operating point, not two.
 .option keepopinfo
@@ -63,13 +77,12 @@ else
 end
 
 * gains 1 and 8 in the same sample
-* The sample keeps its mismatch across the reset. Each operating point
-* starts from gmin stepping with reltol 1e-3 (noopiter), because the
-* default start failed at gain 1 in samples 1 and 6; a reset clears both.
+* The sample keeps its mismatch across the reset. The old plots go first,
+* so that a failed analysis leaves no gain to print.
 foreach mode 1 8
   alterparam gain = $mode
   reset
-  option noopiter reltol=1e-3
+  destroy all
   alter vfd acmag=1
   ac lin 1 100k 100k
   let gain_g{$mode} = mag(v(vout)/v(col))

@@ -9,6 +9,20 @@
 
 .param gain=4
 
+* operating-point aids of the other gains
+* The gain-1 operating point failed in 7 of 30 column_match samples and in
+* the loop testbench at tt and -20 C, and no solver option (noopiter,
+* reltol, abstol, gminfactor) mended every case. These two aids made every
+* one of them converge, so the other gains take both and gain 4 runs
+* without them. The 1e9 H inductor holds SN at VOUT in DC and is open above
+* 1 Hz (6.3 Gohm), and the nodeset starts the level shifters of the gain
+* bits in their state.
+.if (gain != 4)
+lservo vout sn 1e9
+.nodeset v(xchannel.xframe.xcds.g1)={gain >= 4 ? vdd : 0} v(xchannel.xframe.xcds.g1_b)={gain >= 4 ? 0 : vdd}
++ v(xchannel.xframe.xcds.g0)={gain == 2 || gain == 8 ? vdd : 0} v(xchannel.xframe.xcds.g0_b)={gain == 2 || gain == 8 ? 0 : vdd}
+.endif
+
 * channel, probe at the OTA output
 * Every feedback path of both phases passes through the OTA's output pin.
 xchannel avdd 0 dvdd col vref vta vtb ph_rst ph_col ph_ta ph_tb gain1 gain0 vout sn vref loop_p homogain_core
@@ -53,14 +67,12 @@ ac dec 50 1 10g
 wrdata loop_reset_i.dat v(loop_p) i(vloop)
 
 * amplify phase at gain 1
-* Each analysis finds its own operating point, so no op runs here. The
-* gain-1 operating point failed from the default start at tt and -20 C, so
-* it starts from gmin stepping with reltol 1e-3 (noopiter). A reset clears
-* both options.
+* Each analysis finds its own operating point, so no op runs here. The old
+* plots go first, so that a failed analysis leaves nothing to write.
 alterparam gain=1
 alterparam reset_phase=0
 reset
-option noopiter reltol=1e-3
+destroy all
 ac dec 50 1 10g
 wrdata loop_amplify_g1_v.dat v(loop_p) i(vloop)
 alter vloop acmag=0
@@ -73,7 +85,7 @@ wrdata loop_amplify_g1_i.dat v(loop_p) i(vloop)
 * units against the 2 of gain 4 and depends on the gain as well.
 alterparam reset_phase=1
 reset
-option noopiter reltol=1e-3
+destroy all
 ac dec 50 1 10g
 wrdata loop_reset_g1_v.dat v(loop_p) i(vloop)
 alter vloop acmag=0

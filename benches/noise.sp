@@ -9,6 +9,20 @@
 
 .param gain=4
 
+* operating-point aids of the other gains
+* The gain-1 operating point failed in 7 of 30 column_match samples and in
+* the loop testbench at tt and -20 C, and no solver option (noopiter,
+* reltol, abstol, gminfactor) mended every case. These two aids made every
+* one of them converge, so the other gains take both and gain 4 runs
+* without them. The 1e9 H inductor holds SN at VOUT in DC and is open above
+* 1 Hz (6.3 Gohm), and the nodeset starts the level shifters of the gain
+* bits in their state.
+.if (gain != 4)
+lservo vout sn 1e9
+.nodeset v(xchannel.xframe.xcds.g1)={gain >= 4 ? vdd : 0} v(xchannel.xframe.xcds.g1_b)={gain >= 4 ? 0 : vdd}
++ v(xchannel.xframe.xcds.g0)={gain == 2 || gain == 8 ? vdd : 0} v(xchannel.xframe.xcds.g0_b)={gain == 2 || gain == 8 ? 0 : vdd}
+.endif
+
 * Keep the operating point of every AC run as a plot of its own, so that
 * the other gains read theirs without a separate op.
 .option keepopinfo
@@ -137,16 +151,14 @@ echo "noise_reset_node_v = $&noise_reset_node_v"
 * gains 1 and 8
 * Each mode repeats the estimate's own analyses, without the node-voltage
 * bounds and the reset phase's parts. Cs, Cl and VREF are those of gain 4.
-* Every operating point starts from gmin stepping with reltol 1e-3
-* (noopiter), because the gain-1 one failed from the default start in the
-* loop testbench at tt and -20 C. A reset clears both options.
+* The old plots go first, so that a failed analysis leaves nothing to read.
 foreach mode 1 8
 
   * select the mode in its signal phase
   alterparam gain = $mode
   alterparam reset_phase = 0
   reset
-  option noopiter reltol=1e-3
+  destroy all
 
   * closed-loop gain at 100 kHz
   alter vfd acmag=1
@@ -199,7 +211,7 @@ foreach mode 1 8
   * reset phase: the charge that SN keeps
   alterparam reset_phase = 1
   reset
-  option noopiter reltol=1e-3
+  destroy all
   alter echarge gain = $charge_gain_value
   alter echarge_a gain = $cfb_gain_a_value
   alter echarge_b gain = $cfb_gain_b_value

@@ -22,8 +22,8 @@ current injection, and writes one file after each:
 
 and the same pair for the reset phase as loop_reset_v.dat and
 loop_reset_i.dat, after setting acmag back to 1 on vloop and 0 on iloop.
-The channel's loop testbench runs both phases in gain 4, the
-specification's mode, and again in gain 1, whose pairs are named
+The channel's loop testbench runs both phases at gain 4, the
+specification's mode, and again at gain 1, whose pairs are named
 loop_amplify_g1_* and loop_reset_g1_*.
 Every file holds frequency, the complex voltage of loop_p and the complex
 current of vloop. In ngspice i(vloop) flows from loop_p into the + terminal,

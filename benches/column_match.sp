@@ -10,20 +10,6 @@
 
 .param gain=4
 
-* operating-point aids of the other gains
-* The gain-1 operating point failed in 7 of 30 column_match samples and in
-* the loop testbench at tt and -20 C, and no solver option (noopiter,
-* reltol, abstol, gminfactor) mended every case. These two aids made every
-* one of them converge, so the other gains take both and gain 4 runs
-* without them. The 1e9 H inductor holds SN at VOUT in DC and is open above
-* 1 Hz (6.3 Gohm), and the nodeset starts the level shifters of the gain
-* bits in their state.
-.if (gain != 4)
-lservo vout sn 1e9
-.nodeset v(xcolumn.xcds.g1)={gain >= 4 ? vdd : 0} v(xcolumn.xcds.g1_b)={gain >= 4 ? 0 : vdd}
-+ v(xcolumn.xcds.g0)={gain == 2 || gain == 8 ? vdd : 0} v(xcolumn.xcds.g0_b)={gain == 2 || gain == 8 ? 0 : vdd}
-.endif
-
 * Keep the operating point of every AC run as a plot of its own, so that
 * each mode needs one operating point, not two.
 .option keepopinfo
@@ -46,7 +32,16 @@ xnext vout 0 next_stage
 * operating point of the open summing node
 * The 1 Gohm noiseless bench resistor of the loop testbench holds VOUT at
 * VREF plus the offset in DC and opens above 1 kHz.
+* The other gains take 1 kohm in DC and the same 1 Gohm in AC and noise
+* (ac=). With 1 Gohm in DC too, the gain-1 operating point failed in the
+* loop testbench at tt and -20 C and in up to 7 of 30 column_match samples,
+* and neither solver options nor a DC-only inductor mended every case.
+* Gain 4 keeps its resistor as it was.
+.if (gain == 4)
 rdc vout sn 1e9 noisy=0
+.else
+rdc vout sn 1k ac=1e9 noisy=0
+.endif
 
 .control
 set numdgt=9

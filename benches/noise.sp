@@ -9,20 +9,6 @@
 
 .param gain=4
 
-* operating-point aids of the other gains
-* The gain-1 operating point failed in 7 of 30 column_match samples and in
-* the loop testbench at tt and -20 C, and no solver option (noopiter,
-* reltol, abstol, gminfactor) mended every case. These two aids made every
-* one of them converge, so the other gains take both and gain 4 runs
-* without them. The 1e9 H inductor holds SN at VOUT in DC and is open above
-* 1 Hz (6.3 Gohm), and the nodeset starts the level shifters of the gain
-* bits in their state.
-.if (gain != 4)
-lservo vout sn 1e9
-.nodeset v(xchannel.xframe.xcds.g1)={gain >= 4 ? vdd : 0} v(xchannel.xframe.xcds.g1_b)={gain >= 4 ? 0 : vdd}
-+ v(xchannel.xframe.xcds.g0)={gain == 2 || gain == 8 ? vdd : 0} v(xchannel.xframe.xcds.g0_b)={gain == 2 || gain == 8 ? 0 : vdd}
-.endif
-
 * Keep the operating point of every AC run as a plot of its own, so that
 * the other gains read theirs without a separate op.
 .option keepopinfo
@@ -35,7 +21,16 @@ xnext vout 0 next_stage
 
 * operating point of the open summing node
 * The same 1 Gohm as in the loop testbench. It makes no noise.
+* The other gains take 1 kohm in DC and the same 1 Gohm in AC and noise
+* (ac=). With 1 Gohm in DC too, the gain-1 operating point failed in the
+* loop testbench at tt and -20 C and in up to 7 of 30 column_match samples,
+* and neither solver options nor a DC-only inductor mended every case.
+* Gain 4 keeps its resistor as it was.
+.if (gain == 4)
 rdc vout sn 1e9 noisy=0
+.else
+rdc vout sn 1k ac=1e9 noisy=0
+.endif
 
 * charge probe of the summing node
 * When S_RST opens, SN keeps the charge Cs (v(sn) - v(bp)) + Cp v(sn) and,

@@ -7,6 +7,7 @@
 .include benches/models/references.sp
 .include benches/models/held_channel.sp
 .include benches/models/gain_pins.sp
+.include benches/models/cds_op_pins.sp
 
 .param gain=4
 
@@ -33,14 +34,17 @@ xnext vout 0 next_stage
 * The 1 Gohm noiseless bench resistor of the loop testbench holds VOUT at
 * VREF plus the offset in DC and opens above 1 kHz.
 * The other gains take 1 kohm in DC and the same 1 Gohm in AC and noise
-* (ac=). With 1 Gohm in DC too, the gain-1 operating point failed in the
-* loop testbench at tt and -20 C and in up to 7 of 30 column_match samples,
-* and neither solver options nor a DC-only inductor mended every case.
-* Gain 4 keeps its resistor as it was.
+* (ac=), and DC pins on the stage's logic (cds_op_pins). With 1 Gohm in DC
+* the gain-1 operating point failed in the loop testbench at tt and -20 C
+* and in up to 7 of 30 column_match samples. 1 kohm alone left 4 of 30
+* without one, and 1 kohm with pins on the gain latches alone 5 of 30. With
+* the phase logic pinned too, all 30 converged. Gain 4 keeps its resistor.
 .if (gain == 4)
 rdc vout sn 1e9 noisy=0
 .else
 rdc vout sn 1k ac=1e9 noisy=0
+xpins xcolumn.xcds.g1 xcolumn.xcds.g1_b xcolumn.xcds.g0 xcolumn.xcds.g0_b xcolumn.xcds.rst_d1 xcolumn.xcds.rst_d2 xcolumn.xcds.rst_d3 xcolumn.xcds.ref_x xcolumn.xcds.phi_ref_b xcolumn.xcds.phi_ref xcolumn.xcds.out_x xcolumn.xcds.phi_out
++ avdd 0 cds_op_pins gain={gain} reset_phase={reset_phase}
 .endif
 
 .control

@@ -6,6 +6,7 @@
 .include spice/homogain_core.sp
 .include benches/models/held_channel.sp
 .include benches/models/gain_pins.sp
+.include benches/models/cds_op_pins.sp
 
 .param gain=4
 
@@ -22,14 +23,17 @@ xnext vout 0 next_stage
 * operating point of the open summing node
 * The same 1 Gohm as in the loop testbench. It makes no noise.
 * The other gains take 1 kohm in DC and the same 1 Gohm in AC and noise
-* (ac=). With 1 Gohm in DC too, the gain-1 operating point failed in the
-* loop testbench at tt and -20 C and in up to 7 of 30 column_match samples,
-* and neither solver options nor a DC-only inductor mended every case.
-* Gain 4 keeps its resistor as it was.
+* (ac=), and DC pins on the stage's logic (cds_op_pins). With 1 Gohm in DC
+* the gain-1 operating point failed in the loop testbench at tt and -20 C
+* and in up to 7 of 30 column_match samples. 1 kohm alone left 4 of 30
+* without one, and 1 kohm with pins on the gain latches alone 5 of 30. With
+* the phase logic pinned too, all 30 converged. Gain 4 keeps its resistor.
 .if (gain == 4)
 rdc vout sn 1e9 noisy=0
 .else
 rdc vout sn 1k ac=1e9 noisy=0
+xpins xchannel.xframe.xcds.g1 xchannel.xframe.xcds.g1_b xchannel.xframe.xcds.g0 xchannel.xframe.xcds.g0_b xchannel.xframe.xcds.rst_d1 xchannel.xframe.xcds.rst_d2 xchannel.xframe.xcds.rst_d3 xchannel.xframe.xcds.ref_x xchannel.xframe.xcds.phi_ref_b xchannel.xframe.xcds.phi_ref xchannel.xframe.xcds.out_x xchannel.xframe.xcds.phi_out
++ avdd 0 cds_op_pins gain={gain} reset_phase={reset_phase}
 .endif
 
 * charge probe of the summing node

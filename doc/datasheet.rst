@@ -219,9 +219,8 @@ at gains 1 and 8 beside gain 4. The test-mode rows at gains 1 and 8 use each mod
 (Production test). Gain 2 has only its gain checked. The input range is the 1.2 V output range over
 the gain. At gain 1 a full-range signal takes the column 1.2 V below its reset level, beyond the 1.1
 to 1.7 V that the column switch is sized for, so the range that the column and its pixel allow is
-the smaller one there.
-
-.. include:: datasheet/modes.rst
+the smaller one there. The table of each mode's figures, with the run that gave each, ends the
+Performance section.
 
 Column bank
 -----------

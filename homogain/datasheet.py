@@ -1077,6 +1077,7 @@ class Writer:
             if rows:
                 self.prose(f"{title}:")
                 self.add(list_table(header, rows, widths))
+        self.modes()
 
     def transfer(self):
         self.begin("transfer")
@@ -1190,13 +1191,14 @@ class Writer:
         self.add(list_table(["Offset", "Mean", "Standard deviation", "Worst magnitude"], rows))
 
     def modes(self):
-        """Write the table of each gain mode's figures, each from the row and run that it names."""
-        self.begin("modes", self.sources.runs)
+        """Add the table of each gain mode's figures, each from the row and run that it names."""
+        self.prose("Figures of each gain mode:")
         names = sorted({name for rows in MODE_ROWS.values() for _, name in rows} | {"gain_modes"})
-        found = self.sources.rows(names, "the gain modes")
-        if isinstance(found, Absent):
-            return self.prose(f"The table of the gain modes is not made from these runs: {found.reason}.")
-        results = {result.row.name: result for result in found}
+        lacking = [name for name in names if self.sources.find(name) is None]
+        if lacking:
+            return self.prose(f"{config_file(self.sources.channel)} has no row {', '.join(lacking)}, so the"
+                              " table of the gain modes is not made.")
+        results = {name: self.sources.result(name) for name in names}
 
         # gain of each mode at tt, as the gain_modes bench printed it
         gain_result = results["gain_modes"]
@@ -1357,8 +1359,7 @@ class Writer:
 
     def write(self):
         sections = (self.corners, self.performance, self.transfer, self.settling, self.stability, self.ota_gain,
-                    self.noise, self.offset, self.modes, self.production_test, self.model, self.sequencer,
-                    self.layout,
+                    self.noise, self.offset, self.production_test, self.model, self.sequencer, self.layout,
                     self.bank, self.runs)
         for section in sections:
             print(f"datasheet: {section.__name__}")

@@ -326,3 +326,37 @@ Bank benches too slow for the modes' rows
   analysis refuses it. The held bank (bank_dc, 106 s at tt against about
   180) and bank_startup's 100 ns ramp (115 s at tt against about 260) now
   solve with KLU, and every other deck keeps Sparse 1.3.
+
+Operating point of gains 1 and 8 with mismatch
+  The amplify-phase operating point at gain 1 failed in the loop testbench
+  at tt and -20 C and in up to 7 of 30 column_match samples, and each
+  failure voided the whole sample with its gain-4 figure. Gmin stepping
+  pulled the CFB delay chain's weak inverters and the gain latches off
+  their states, and nodesets, solver options or a smaller DC resistor from
+  VOUT to SN alone each mended some samples and broke others. At gains 1
+  and 8 only, the three testbenches now hold VOUT to SN by 1 kohm in DC and
+  the usual 1 Gohm in AC and noise, and tie the gain latches and the CFB
+  phase logic through 100 ohm to the rail that each holds in that gain and
+  phase, in DC only (benches/models/cds_op_pins.sp). At the solution those
+  nodes sit on their rails, so the ties carry no current, and the noise
+  estimates came out the same with and without them (development runs at
+  tt, slow and fast). Note that the ties would hide a latch that settles the
+  wrong way in those runs, and gain_modes checks the same logic without
+  them at every corner. The gain-4 runs keep their netlists.
+
+Noise at gain 1 over the gain-4 bar
+  The estimate at gain 1 reads 273 to 283 uV against the 250 uV that the
+  gain-4 row allows (noise_gain1, a stretch row, development runs at 85 C
+  at each corner). Its reset term alone is 214 to 235 uV: the reset sample
+  holds kT/C on Cs, the eight selected Cf units and Cp, about 2.1 pF, and
+  it reaches the input at a gain of 1. Gain 1 serves bright scenes, where
+  the pixel's shot noise is far above it, so the design keeps it. The term
+  falls as the square root of that charge over Cs, so lowering it would
+  take larger units, and a larger array at every gain.
+
+Gain match at gain 8 over the gain-4 bar
+  Gain 8 uses one 125 fF Cf unit, whose own mismatch against the eight Cs
+  units gives 0.133 % (sigma/mean of 30 samples at tt, column_match),
+  against the 0.1 % of the gain-4 row, where two units average it. The row
+  at gain 8 is a stretch row, printed beside gain 4's. Doubling the unit
+  would double the array's area at every gain.

@@ -351,8 +351,8 @@ Noise at gain 1 over the gain-4 bar
   holds kT/C on Cs, the eight selected Cf units and Cp, about 2.1 pF, and
   it reaches the input at a gain of 1. Gain 1 serves bright scenes, where
   the pixel's shot noise is far above it, so the design keeps it. The term
-  falls as the square root of that charge over Cs, so lowering it would
-  take larger units, and a larger array at every gain.
+  is sqrt(kT C) / Cs for that C, so lowering it would take larger units,
+  and a larger array at every gain.
 
 Gain match at gain 8 over the gain-4 bar
   Gain 8 uses one 125 fF Cf unit, whose own mismatch against the eight Cs

@@ -284,9 +284,9 @@ list.
 | folder | contents |
 |---|---|
 | spice/ | the channel's blocks, one subcircuit a file: ota.sp (the drawn cells ota_branch, booster_n and booster_p, and the wrapper ota that joins them), bias.sp, cds_stage.sp (Cs, the Cf array with its switches, gain decoder and CFB timing, and the input switches), phase_driver.sp, the core homogain_core.sp (homogain_frame, the channel without its OTA, and homogain_core, with the OTA pins brought out for the loop and noise testbenches) and the top homogain_channel.sp; for the bank, homogain_column.sp (one column without a bias generator), bank_bias.sp (bank_bias and the group regenerator group_bias) and homogain_bank.sp (the bank of the testbenches, with its rail and line ladders) |
-| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bank held for its noise testbench in benches/bank_noise/, the bench models (pixel, next stage, reference and tester levels, the gain pins, co-simulated sequencer, bench-source phases of the channel, the channel held in one phase, the three servoed OTAs, the bank's fixtures and row phases, and the generated lumped columns) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
+| benches/ | one ngspice testbench a figure, the model's block runs in benches/model/, the bank held for its noise testbench in benches/bank_noise/, the bench models (pixel, next stage, reference and tester levels, the gain pins and the DC ties of the other gains' operating points, co-simulated sequencer, bench-source phases of the channel, the channel held in one phase, the three servoed OTAs, the bank's fixtures and row phases, and the generated lumped columns) in benches/models/, and the configurations of the runs outside CI (ota_margins.toml, crossings.toml, datasheet.toml) |
 | layout/ | the drawing script of the three OTA cells (draw_ota.py, one module a cell, primitives.py), the project's own rule measurement rule_check.py and the picture script plot_cells.py |
-| homogain/ | the measurements (gain and INL, the gain of each mode, settling, phase margin, noise sum, start-up, offset, the bank's figures and row noise), the model benches and records, the bank records, the tester procedure and the datasheet generator |
+| homogain/ | the measurements (gain and INL, the gain of each mode, settling, phase margin, noise sum, start-up, offset, the bank's figures and row noise), the model benches, records and INL per gain, the bank records, the tester procedure and the datasheet generator |
 | model/ | the channel's real-number model |
 | rtl/, tb/ | the sequencer, its testbench, the logic bench around the model, the model's replay bench and the shim that ngspice's d_cosim runs |
 | flow/ | the sequencer's OpenROAD configuration, constraints, flow script and picture script |

@@ -268,7 +268,9 @@ reading of the landed bank and of the plan for the modes. The crossing runs
        co-simulated sequencer takes its clock straight from its source, the
        bank's longest runs start first, and the configurations run at once.
        .ci/run took 21.6 minutes and 121 CPU minutes on 8 cores (the CI run
-       of commit 88391f2).
+       of commit 88391f2). With the modes' rows, and KLU for the held bank
+       and the bank's 100 ns ramp, it took 20.3 minutes, with 112 CPU
+       minutes of benches (the CI run of commit 6d8f865).
      - the CI log and each bench's cpu_s (README.md, CI time)
    * - C4
      - The tester procedure stopped with a traceback on a record that is

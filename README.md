@@ -47,12 +47,13 @@ The OTA is drawn as three cells (ota_branch, booster_n and booster_p), each
 extracted with its wiring capacitance and simulated in place of its schematic.
 The bias, the CDS stage with its Cf array and the phase drivers are simulated
 from their schematics with estimated wire loads. Every figure below is from
-the CI run of commit 88391f2 (`.ci/run` from a fresh clone with an empty
+the CI run of commit 6d8f865 (`.ci/run` from a fresh clone with an empty
 HOME, on 8 cores, on 2026-12-26), which ran `signoff run` on both
 configurations: signoff/ota.toml and signoff/homogain.toml both ended in
 SIGNOFF PASS, and
 `signoff/pending` is empty. Every row of the channel and of the bank is met at
-gain 4. Each figure is the worst value over the corners tt (3.3 V, 27 C), slow
+gain 4. Two stretch rows of the other modes, which gate nothing, are unmet:
+the noise at gain 1 and the column gain match at gain 8 (below the table). Each figure is the worst value over the corners tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C), at both temperature ends where
 the row asks for them. The locked gain rows at the ends of the range are judged
 over 10 fixed-seed mismatch samples at tt only, so two rows of the project's
@@ -64,6 +65,14 @@ its typical value.
 | channel gain, nine-level ramp, typical | 3.96 to 4.04 | 4.000 | tt | extracted OTA |
 | channel gain, every corner | 3.92 to 4.08 | 4.000 | slow | extracted OTA |
 | gain in each mode (1, 2, 4, 8) against nominal | 1 % at most (own row) | 0.0073 % | slow | extracted OTA |
+| 0.1 % settling of a 1 V step at gain 8 | 1000 ns at most (own row) | 487 ns | slow 85 C | extracted OTA |
+| phase margin at gain 1, amplify phase | 60 deg at least (own row) | 86.9 deg | fast -20 C | extracted OTA |
+| phase margin at gain 1, reset phase | 60 deg at least (own row) | 80.9 deg | fast 85 C | extracted OTA |
+| input-referred noise at gain 1, estimate | 250 uV at most (own stretch row) | 283 uV, unmet | slow 85 C | extracted OTA |
+| input-referred noise at gain 8, estimate | 250 uV at most (own stretch row) | 145 uV | fast 85 C | extracted OTA |
+| test-mode gain against normal gain at gains 1 and 8 | 0.5 % at most (own row) | 0.021 % | tt, gain 1 | extracted OTA |
+| column gain match at gain 1, 30 samples | 0.1 % sigma/mean (own stretch row) | 0.053 % | tt | extracted OTA |
+| column gain match at gain 8, 30 samples | 0.1 % sigma/mean (own stretch row) | 0.133 %, unmet | tt | extracted OTA |
 | INL of the nine-level ramp | 0.1 % FS at most | 0.0003 % FS | slow | extracted OTA |
 | OTA gain at VOUT = 1.8 V, in the channel's bench | 80 dB at least | 129.4 dB | slow 85 C | extracted OTA |
 | OTA gain at VOUT = 1.2 V, every corner | 74 dB at least (own row) | 125.2 dB | fast 85 C | extracted OTA |
@@ -102,8 +111,19 @@ swapped fails ota_gain_mid (-93.8 dB at fast, -20 C), Cf built of three units fa
 model's gain (2.667), the decoder selecting gain 8's unit for gain 2 fails
 the gain of each mode (20.0 % at tt), one finger of the input pair joined
 to the wrong drain fails LVS of ota_branch, S_TB closing one clock before S_TA
-opens fails the logic bench (128 failures), and the bank's fault below
-fails the held bank's current match. A later fault, gain pins that follow
+opens fails the logic bench (158 failures), the sequencer's gain pins
+following the gain input in the middle of a row fail the logic bench (252
+failures), and the bank's fault below fails the held bank's current match
+(36.4 %).
+
+The gain-1 noise estimate is over the gain-4 bar because its reset sample
+holds kT/C on Cs, all eight Cf units and Cp, and reaches the input at a gain
+of 1. The gain match at gain 8 rests on one 125 fF Cf unit against the two
+that gain 4 averages. doc/design_notes.rst gives both, and the datasheet's
+table of the gain modes gives every mode's figures with their runs. The
+model's INL at every gain over that gain's input range (`make model-inl`,
+doc/model_inl.rst) is below 1e-7 % FS, because the model has no term that
+bends its transfer. A later fault, gain pins that follow
 the gain input at every clock, fails the logic bench with 252 failures in
 a run of the bench with the patch applied to a copy of the sources (commit
 ab1c6e1), where the early S_TB fault gave 158.
@@ -250,23 +270,31 @@ the ramp, the test-mode bench and the power bench takes its clock straight from
 the bench source (doc/design_notes.rst, Co-simulated benches slowed by the
 clock's input buffer).
 
-In the CI run above the benches took 112.4 CPU minutes at every corner
-together, within the 180 of the budget. The bank's took 82.1: bank_step 23.7
-(three corners), bank_startup 18.8 (the 100 ns ramp at three corners and the
-100 us ramp at tt), bank_noise 15.3 (fast, 85 C), bank_test 13.6 (tt),
-column_offset 4.8 and column_match 2.9 (30 samples each) and bank_dc 3.0 (tt).
-The channel's took 30.3: ramp 6.6, testmode 3.7, model 3.3, boost_loops_cds
-2.5, startup 2.5, ota_gain 2.0, loop 1.6, offset 1.5, the flow 1.4, gain_modes
-1.4, settle 1.3, model_gain 1.1, noise 0.6, power 0.5, boost_loops 0.2 and the
-logic bench under 0.1. The planted faults reran their short benches in 6.4 CPU
-minutes. `.ci/run` from the fresh clone, with its installs, build, tests and
-both configurations at once, took 21.6 minutes of wall time and 121.4 CPU
-minutes on 8 cores, within the 22.5 minutes that leave a quarter of the 30 in
-reserve; the channel's configuration set that time, since the OTA's ended
-within its first minute. Its longest single runs, bank_noise and bank_test,
-start first, 3 minutes in, once the drawn cells are extracted, and end 17 and
-18 minutes in; the faults' runs follow the last of the rows for 3 minutes. On a machine with 2 cores the same 121 CPU minutes take about an
-hour, within the 120 minutes in which a CI run lands.
+The gain modes added their rows inside the existing runs. In the CI run above
+settle took 2.2 CPU minutes with its gain-8 row (1.3 before), loop 2.0 with
+gain 1 (1.6), noise 1.0 with gains 1 and 8 (0.6), column_match 3.9 with gains
+1 and 8 over its 30 samples (2.9), testmode 5.9 with its two runs at gains 1
+and 8 at tt (3.7), model_gain 1.2 with its per-mode capacitor runs (1.1), and
+the logic bench with every gain 0.01. To pay for them the held bank of bank_dc
+and the 100 ns ramp of bank_startup solve with KLU, about twice as fast as
+ngspice's own Sparse 1.3 on those runs (doc/design_notes.rst, Bank benches
+too slow for the modes' rows).
+
+In that run the benches took 112.1 CPU minutes at every corner together,
+within the 180 of the budget. The bank's took 78.5: bank_step 24.3 (three
+corners), bank_startup 15.6 (the 100 ns ramp at three corners and the 100 us
+ramp at tt), bank_noise 14.9 (fast, 85 C), bank_test 13.3 (tt), column_offset
+4.3 and column_match 3.9 (30 samples each) and bank_dc 2.1 (tt). The
+channel's took 33.6: ramp 6.6, testmode 5.9, model 3.3, startup 2.5,
+boost_loops_cds 2.4, settle 2.2, loop 2.0, ota_gain 1.9, offset 1.4, the flow
+1.3, gain_modes 1.2, model_gain 1.2, noise 1.0, power 0.5, boost_loops 0.2
+and the logic bench under 0.1. The six planted faults reran their short
+benches in 5.7 CPU minutes, and the OTA's configuration took 0.4. `.ci/run`
+from the fresh clone, with its installs, build, tests and both configurations
+at once, took 20.3 minutes of wall time (1,217 s) on 8 cores, within the 22.5
+minutes that leave a quarter of the 30 in reserve. On a machine with 2 cores
+the same 118 CPU minutes of simulation take about an hour, within the 120
+minutes in which a CI run lands.
 
 ## Tools
 

@@ -360,3 +360,14 @@ Gain match at gain 8 over the gain-4 bar
   against the 0.1 % of the gain-4 row, where two units average it. The row
   at gain 8 is a stretch row, printed beside gain 4's. Doubling the unit
   would double the array's area at every gain.
+
+Lumped columns' summing nodes left off the bank's pins
+  A '+' left at the end of each lumped column's SN node (sn_g1+, sn_m1+,
+  sn_m2+) in the bank's netlist, where a continuation line had been
+  joined, kept those nodes off the bank's pins sn_g1, sn_m1 and sn_m2. In
+  the transient benches nothing else reaches those pins, but in the held
+  bank of the noise testbench the 1 Gohm and the start-up path from VOUT
+  to SN ended on unconnected pins, so the lumped columns' summing nodes
+  kept whatever charge the transient left them. With the names joined the
+  row noise fraction at fast and 85 C reads 0.0415121 against 0.0415119
+  before (bank_noise, development runs on the same commit).

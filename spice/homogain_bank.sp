@@ -177,17 +177,17 @@ xnext_far vout_far avss next_stage
 
 * lumped columns
 xg1 avdd_g1 avss_g1 dvdd_g1 col_g1 vref_g1 vta_g1 vtb_g1 rst_g1 pcol_g1 ta_g1 tb_g1 gain1 gain0
-+ vout_g1 sn_g1+ vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column_lumped columns=31
++ vout_g1 sn_g1 vbn1 vbp1 vcn1 vcp1 vrn1 vrp1 homogain_column_lumped columns=31
 xpix_g1 fd pix_g1 col_g1 pixel_supply avss pixel_lumped columns=31
 xnext_g1 vout_g1 avss next_stage_lumped columns=31
 
 xm1 avdd_m1 avss_m1 dvdd_m1 col_m1 vref_m1 vta_m1 vtb_m1 rst_m1 pcol_m1 ta_m1 tb_m1 gain1 gain0
-+ vout_m1 sn_m1+ vbnm1 vbpm1 vcnm1 vcpm1 vrnm1 vrpm1 homogain_column_lumped columns=224
++ vout_m1 sn_m1 vbnm1 vbpm1 vcnm1 vcpm1 vrnm1 vrpm1 homogain_column_lumped columns=224
 xpix_m1 fd pix_m1 col_m1 pixel_supply avss pixel_lumped columns=224
 xnext_m1 vout_m1 avss next_stage_lumped columns=224
 
 xm2 avdd_m2 avss_m2 dvdd_m2 col_m2 vref_m2 vta_m2 vtb_m2 rst_m2 pcol_m2 ta_m2 tb_m2 gain1 gain0
-+ vout_m2 sn_m2+ vbnm2 vbpm2 vcnm2 vcpm2 vrnm2 vrpm2 homogain_column_lumped columns=224
++ vout_m2 sn_m2 vbnm2 vbpm2 vcnm2 vcpm2 vrnm2 vrpm2 homogain_column_lumped columns=224
 xpix_m2 fd pix_m2 col_m2 pixel_supply avss pixel_lumped columns=224
 xnext_m2 vout_m2 avss next_stage_lumped columns=224
 

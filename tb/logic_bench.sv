@@ -161,7 +161,7 @@ module logic_bench #(
     integer reset_samples = 0;
     integer seed = 20240613;
 
-    task check(input reg passed, input string what, input string detail);
+    task automatic check(input reg passed, input string what, input string detail);
         begin
             checks = checks + 1;
             if (passed !== 1'b1) begin

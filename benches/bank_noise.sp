@@ -26,8 +26,8 @@
 echarge charge charge_c sn_far 0 1
 echarge_c charge_c 0 xbank.xfar.xcds.cfb_c 0 0
 
-* The other bank testbenches solve with KLU, which ngspice's noise analysis
-* does not support, so this one keeps Sparse 1.3.
+* The held bank of bank_dc solves with KLU, but ngspice's noise analysis
+* does not support it, so this one keeps Sparse 1.3.
 .control
 set numdgt=7
 

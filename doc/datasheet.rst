@@ -84,6 +84,9 @@ and rows that ask for both temperature ends run each corner at -20 C and at 85 C
 
 .. include:: datasheet/corners.rst
 
+Bring DVDD up with or before AVDD, and remove it with or after AVDD. While AVDD is up without DVDD,
+the phase drivers can close S_COL, S_TA, S_TB and S_RST together, which joins COL, VTA and VTB.
+
 Operation
 ---------
 
@@ -104,6 +107,12 @@ with G the selected gain. Vos cancels, and what remains is the charge that S_RST
 gain 4 the output range of 1.2 to 2.4 V takes a column fall of up to 0.3 V. With CLK at 20 MHz and reset and signal lengths of
 24 clocks, a row takes 52 clocks (2.6 us) and ends with the next stage's sample strobe. Between rows
 the signal-phase switch stays closed, so the input node never floats while VOUT matters.
+
+The next stage must track VOUT with its sampling switch closed through the whole row, the reset
+phase included, as the testbenches' next stage (500 ohm and 1 pF) does, and hold at the strobe's
+falling edge. A next stage that connects only during the one-clock strobe shares its previous value
+with VOUT and does not settle within the strobe. Every figure in this datasheet, the offsets
+included, is taken with the next stage connected through the whole row.
 
 Performance
 -----------
@@ -467,7 +476,8 @@ register clocked by clk.
      - gain code to the channel's GAIN1 and GAIN0
    * - sample
      - out
-     - the next stage's sample strobe, one clock wide
+     - the next stage's sample strobe, one clock wide. The next stage holds at its falling edge and
+       must track VOUT through the whole row before it (see Operation).
    * - busy
      - out
      - high from a row's first clock to its strobe

@@ -296,6 +296,16 @@ minutes that leave a quarter of the 30 in reserve. On a machine with 2 cores
 the same 118 CPU minutes of simulation take about an hour, within the 120
 minutes in which a CI run lands.
 
+The CI run of fb8989e, from a fresh clone on another machine of 8 cores, was
+green but took 35.2 minutes of wall time (2,114 s), and its benches 187.4 CPU
+minutes, beyond both budgets. Its benches differ from 6d8f865's only in the
+bank's lumped summing nodes and the logic bench's check task, yet the benches
+took 1.1 to 1.9 times their CPU time, 1.7 times in all (bank_step 40.9
+minutes, ramp 12.6), the faults 9.3 minutes and the OTA's configuration 0.8.
+The ramp at tt, run there alone, took 218.8 CPU s. That machine's cores were
+slower than the quarter that the reserve allows for. At its speed the 198 CPU
+minutes of simulation would take at least 99 minutes on 2 cores.
+
 ## Tools
 
 The project needs ngspice (45, with XSPICE and its Icarus co-simulation

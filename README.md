@@ -51,7 +51,7 @@ the CI run of commit 6d8f865 (`.ci/run` from a fresh clone with an empty
 HOME, on 8 cores, on 2026-12-26), which ran `signoff run` on both
 configurations: signoff/ota.toml and signoff/homogain.toml both ended in
 SIGNOFF PASS, and
-`signoff/pending` is empty. Every row of the channel and of the bank is met at
+`signoff/pending` held no row of a sign-off check. Every row of the channel and of the bank is met at
 gain 4. Two stretch rows of the other modes, which gate nothing, are unmet:
 the noise at gain 1 and the column gain match at gain 8 (below the table). Each figure is the worst value over the corners tt (3.3 V, 27 C), slow
 (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C), at both temperature ends where
@@ -210,7 +210,10 @@ below.
 
 ![OTA cells: ota_branch, booster_n and booster_p](doc/ota_layout.png)
 
-`signoff/pending`, which CI prints, lists every open item; it is empty. Each
+`signoff/pending`, which CI prints, lists every open item. No sign-off check
+is open. Its rows, under keys of the project's own, are the faults of the
+design review that are not yet built in full (B1, C1, C2 and M4), the
+standby mode and the cells of the drawn column. Each
 block's shortest testbench, bank_step among them, was also run at the 16
 crossings of the operating ranges, outside CI (`make crossings` on commit
 9d3919e), and doc/crossings.rst gives what each run gave. Every row is met
